@@ -1,0 +1,10 @@
+* ------------------------------------------------------------------------
+* trim.spice  wordline underdrive code read by every bench
+* ------------------------------------------------------------------------
+* Chosen code, held at every corner
+.param trim_code = 4
+
+* ---------------------------------------------------------------- code bits
+.param trim_b0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_b1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_b2 = {floor(trim_code/4)}
