@@ -12,18 +12,30 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 all: build
 
 # ---------------------------------------------------------------- logic views
-build: build/sequencer_cosim.vvp build/gl/sequencer.spice
+# The fast wake-up count (4) is set here for Icarus and in synth/sequencer.ys
+# for Yosys, and the two must agree.
+VIEWS := build/sequencer_cosim.vvp build/sequencer_fastwake_cosim.vvp \
+         build/gl/sequencer.spice build/gl/sequencer_fastwake.spice
+
+build: $(VIEWS)
 
 build/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-build/gl/sequencer.v: rtl/sequencer.sv synth/sequencer.ys
-	@mkdir -p build/gl
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -s synth/sequencer.ys
+build/sequencer_fastwake_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -P sequencer_cosim.WAKE_CYCLES=4 -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-build/gl/sequencer.spice: build/gl/sequencer.v scripts/gl2spice.py
-	$(PYTHON) scripts/gl2spice.py build/gl/sequencer.v $@
+build/gl/stdcell.lib: $(LIBERTY)
+	@mkdir -p build/gl
+	ln -sf $(LIBERTY) $@
+
+build/gl/sequencer.v build/gl/sequencer_fastwake.v &: rtl/sequencer.sv synth/sequencer.ys build/gl/stdcell.lib
+	TMPDIR=/tmp yosys -q -l build/gl/sequencer.log -s synth/sequencer.ys
+
+build/gl/%.spice: build/gl/%.v scripts/gl2spice.py
+	$(PYTHON) scripts/gl2spice.py $< $@
 
 # ---------------------------------------------------------------- benches
 sim: build

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* bomreadguard_core.spice  array, periphery, generator and phase drivers
+* bomreadguard_core.spice  periphery and sixteen columns
 * ------------------------------------------------------------------------
 * The sequencer is not inside: bomreadguard adds its gate-level view, and the
 * function benches add its RTL view through d_cosim on the seq_* pins.
@@ -9,28 +9,10 @@
 + trim0 trim1 trim2 pd ibias
 + seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden vdd vddp vss
 
-* ---------------------------------------------------------------- supplies
-xswitch pd vdd vddp vss power_switch
-xgen    ibias trim0 trim1 trim2 pd vwl vdd vss wl_generator
-
-* ---------------------------------------------------------------- phase drivers
-* Kit buffers on VDDP, so they lose their supply in standby and PRE_N decays
-* low, which leaves the precharge devices holding the bitlines at VDD.
-xbuf_latch latch  seq_latch  vddp vss sg13g2_buf_4
-xbuf_pre   pre_n  seq_pre_n  vddp vss sg13g2_buf_8
-xbuf_wlen  wlen_n seq_wlen_n vddp vss sg13g2_buf_2
-xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_8
-xbuf_wden  wden   seq_wden   vddp vss sg13g2_buf_4
-
-* phase line wires, 16 columns of 2.5 um plus 20 um of routing at 0.2 fF/um
-cw_latch latch vss 12f
-cw_pre   pre_n vss 12f
-cw_sae   sae   vss 12f
-cw_wden  wden  vss 12f
-cw_wlen  wlen_n vss 4f
-
-* ---------------------------------------------------------------- decoder
-xdecoder a0 a1 a2 a3 latch wlen_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vddp vss row_decoder
+xperiphery a0 a1 a2 a3 trim0 trim1 trim2 pd ibias
++ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ latch pre_n sae wden vdd vddp vss periphery
 
 * ---------------------------------------------------------------- columns
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae wden latch d0 q0 vdd vddp vss column

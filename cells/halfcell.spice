@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------
 * halfcell.spice  inverter and access device of the 6T cell
 * ------------------------------------------------------------------------
-* First cut, sizes to be set by the static read model
+* Diffusions shared with the mirrored neighbour (vss, vdd, bl contacts) and
+* between pull-down and access (out) carry half of a 0.38 um contacted strip.
 .subckt halfcell in out bl wl vdd vss
-xpd out in vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.060p ad=0.045p ps=1.0u pd=0.6u
-xpu out in vdd vdd sg13_lv_pmos w=0.15u l=0.30u as=0.045p ad=0.030p ps=0.9u pd=0.5u
-xax bl  wl out vss sg13_lv_nmos w=0.30u l=0.13u as=0.045p ad=0.045p ps=0.6u pd=0.6u
+xpd out in  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.029p ps=0.68u pd=0.68u  $ kit minimum, ratio 0.5 restored by the underdrive
+xpu out in  vdd vdd sg13_lv_pmos w=0.15u l=0.40u as=0.029p ad=0.051p ps=0.68u pd=0.98u  $ long for write margin at sf_cold and leakage
+xax bl  wl  out vss sg13_lv_nmos w=0.30u l=0.13u as=0.057p ad=0.057p ps=0.98u pd=0.98u  $ read current, same leakage as 0.15 um
 .ends halfcell

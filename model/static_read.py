@@ -29,8 +29,8 @@ MARGIN_V = 0.090
 
 # Cell geometry (W, L in um), as drawn in cells/halfcell.spice
 ACCESS_WL = (0.30, 0.13)
-PULL_UP_WL = (0.15, 0.30)
-PULL_DOWN_WL = (0.30, 0.13)
+PULL_UP_WL = (0.15, 0.40)
+PULL_DOWN_WL = (0.15, 0.13)
 DRAWN_RATIO = (PULL_DOWN_WL[0] / PULL_DOWN_WL[1]) / (ACCESS_WL[0] / ACCESS_WL[1])
 GRID_UM = 0.01
 WMIN_UM = 0.15
@@ -54,29 +54,47 @@ def _number(value, name, low=None):
 
 
 @dataclass(frozen=True)
-class Nmos:
+class Access:
     vt0: float
     gamma: float
     phi2: float
     kp_sat: float
-    kp_lin: float
 
     def __post_init__(self):
-        _number(self.vt0, "nmos vt0", 0.0)
-        _number(self.gamma, "nmos gamma", -1e-12)
-        _number(self.phi2, "nmos phi2", 0.0)
-        _number(self.kp_sat, "nmos kp_sat", 0.0)
-        _number(self.kp_lin, "nmos kp_lin", 0.0)
+        _number(self.vt0, "access vt0", 0.0)
+        _number(self.gamma, "access gamma", -1e-12)
+        _number(self.phi2, "access phi2", 0.0)
+        _number(self.kp_sat, "access kp_sat", 0.0)
 
 
 @dataclass(frozen=True)
-class Pmos:
+class PullDown:
+    vt0: float
+    kp_lin: float
+    kp_sat: float
+
+    def __post_init__(self):
+        _number(self.vt0, "pull_down vt0", 0.0)
+        _number(self.kp_lin, "pull_down kp_lin", 0.0)
+        _number(self.kp_sat, "pull_down kp_sat", 0.0)
+
+
+@dataclass(frozen=True)
+class PullUp:
     vt0: float
     kp_sat: float
 
     def __post_init__(self):
-        _number(self.vt0, "pmos vt0", 0.0)
-        _number(self.kp_sat, "pmos kp_sat", 0.0)
+        _number(self.vt0, "pull_up vt0", 0.0)
+        _number(self.kp_sat, "pull_up kp_sat", 0.0)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """The three devices of a half-cell at one corner."""
+    access: Access
+    pull_down: PullDown
+    pull_up: PullUp
 
 
 def _table(data, key, where):
@@ -108,9 +126,10 @@ def load_devices(path=DEVICES):
     for corner, entry in data.items():
         if not isinstance(entry, dict):
             raise ModelError(f"{path}: corner '{corner}' is not a table")
-        nmos = _fields(_table(entry, "nmos", corner), ("vt0", "gamma", "phi2", "kp_sat", "kp_lin"), f"{corner}.nmos")
-        pmos = _fields(_table(entry, "pmos", corner), ("vt0", "kp_sat"), f"{corner}.pmos")
-        corners[corner] = (Nmos(**nmos), Pmos(**pmos))
+        access = _fields(_table(entry, "access", corner), ("vt0", "gamma", "phi2", "kp_sat"), f"{corner}.access")
+        pull_down = _fields(_table(entry, "pull_down", corner), ("vt0", "kp_lin", "kp_sat"), f"{corner}.pull_down")
+        pull_up = _fields(_table(entry, "pull_up", corner), ("vt0", "kp_sat"), f"{corner}.pull_up")
+        corners[corner] = Cell(Access(**access), PullDown(**pull_down), PullUp(**pull_up))
     return corners
 
 
@@ -196,57 +215,59 @@ def gamma_from_doping(na_cm3, tox_m):
 # ------------------------------------------------------------------------
 # 6T cell
 # ------------------------------------------------------------------------
-def access_current(vwl, vlow, nmos, access_wl=ACCESS_WL):
+def access_current(vwl, vlow, cell):
     """Saturated access current into the low node, with its body effect."""
-    vt = threshold(nmos.vt0, nmos.gamma, nmos.phi2, vlow)
+    access = cell.access
+    vt = threshold(access.vt0, access.gamma, access.phi2, vlow)
     overdrive = max(vwl - vlow - vt, 0.0)
-    return 0.5 * nmos.kp_sat * access_wl[0] / access_wl[1] * overdrive ** 2
+    return 0.5 * access.kp_sat * ACCESS_WL[0] / ACCESS_WL[1] * overdrive ** 2
 
 
-def pull_down_current(vdd, vlow, ratio, nmos, access_wl=ACCESS_WL):
-    """Linear pull-down current, gate at VDD, ratio in W/L over the access device's."""
-    aspect = ratio * access_wl[0] / access_wl[1]
-    return nmos.kp_lin * aspect * (vdd - nmos.vt0 - 0.5 * vlow) * vlow
+def pull_down_current(vdd, vlow, ratio, cell):
+    """Linear pull-down current, gate at VDD, for a W/L ratio over the access device's."""
+    aspect = ratio * ACCESS_WL[0] / ACCESS_WL[1]
+    return cell.pull_down.kp_lin * aspect * (vdd - cell.pull_down.vt0 - 0.5 * vlow) * vlow
 
 
-def low_node(vdd, vwl, ratio, nmos, access_wl=ACCESS_WL):
+def low_node(vdd, vwl, ratio, cell):
     """Low node in a read, from the balance of access and pull-down currents."""
     _number(ratio, "ratio", 0.0)
-    high = min(pass_level(vwl, nmos.vt0, nmos.gamma, nmos.phi2), vdd - nmos.vt0)
+    access = cell.access
+    high = min(pass_level(vwl, access.vt0, access.gamma, access.phi2), vdd - cell.pull_down.vt0)
     low = 0.0
     for _ in range(200):
         middle = 0.5 * (low + high)
-        if pull_down_current(vdd, middle, ratio, nmos, access_wl) > access_current(vwl, middle, nmos, access_wl):
+        if pull_down_current(vdd, middle, ratio, cell) > access_current(vwl, middle, cell):
             high = middle
         else:
             low = middle
     return 0.5 * (low + high)
 
 
-def trip_point(vdd, ratio, nmos, pmos, access_wl=ACCESS_WL, pull_up_wl=PULL_UP_WL):
+def trip_point(vdd, ratio, cell):
     """Switching threshold of a half-cell's inverter, both devices saturated."""
-    beta_n = nmos.kp_sat * ratio * access_wl[0] / access_wl[1]
-    beta_p = pmos.kp_sat * pull_up_wl[0] / pull_up_wl[1]
+    beta_n = cell.pull_down.kp_sat * ratio * ACCESS_WL[0] / ACCESS_WL[1]
+    beta_p = cell.pull_up.kp_sat * PULL_UP_WL[0] / PULL_UP_WL[1]
     root = math.sqrt(beta_n / beta_p)
-    return (vdd - pmos.vt0 + nmos.vt0 * root) / (1.0 + root)
+    return (vdd - cell.pull_up.vt0 + cell.pull_down.vt0 * root) / (1.0 + root)
 
 
-def min_cell_ratio(vdd, vwl, nmos, pmos, access_wl=ACCESS_WL, pull_up_wl=PULL_UP_WL, drawn_ratio=None):
+def min_cell_ratio(vdd, vwl, cell, drawn_ratio=None):
     """Least pull-down to access W/L ratio that holds the low node MARGIN_V below the trip point.
 
     Equation (10) with the low node at its limit, in the 6T form. The trip
     point is that of the opposite half-cell as drawn (drawn_ratio), so the
     result is a check of the drawn cell rather than a self-consistent size:
-    a smaller pull-down would also raise its own trip point.
+    a smaller pull-down would also raise its own trip point. The ratio is
+    zero where the wordline cannot pull the low node up to its limit at all.
     """
     for value, name in ((vdd, "vdd"), (vwl, "vwl")):
         _number(value, name, 0.0)
     drawn_ratio = _number(DRAWN_RATIO if drawn_ratio is None else drawn_ratio, "drawn_ratio", 0.0)
-    limit = trip_point(vdd, drawn_ratio, nmos, pmos, access_wl, pull_up_wl) - MARGIN_V
+    limit = trip_point(vdd, drawn_ratio, cell) - MARGIN_V
     if limit <= 0:
         raise ModelError(f"trip point at {vdd} V leaves no room for {MARGIN_V} V of margin")
-    # Zero where the wordline cannot pull the low node up to its limit at all
-    return access_current(vwl, limit, nmos, access_wl) / pull_down_current(vdd, limit, 1.0, nmos, access_wl)
+    return access_current(vwl, limit, cell) / pull_down_current(vdd, limit, 1.0, cell)
 
 
 def pull_down_width(ratio, access_wl=ACCESS_WL, length=PULL_DOWN_WL[1]):
@@ -260,13 +281,13 @@ def corner_table(underdrive, devices=None, supplies=None):
     devices = devices or load_devices()
     supplies = supplies or load_supplies()
     rows = []
-    for corner, (nmos, pmos) in devices.items():
+    for corner, cell in devices.items():
         if corner not in supplies:
             raise ModelError(f"corner '{corner}' has no supply in the limits file")
         vdd = supplies[corner]
         vwl = vdd - underdrive
-        ratio = min_cell_ratio(vdd, vwl, nmos, pmos)
-        rows.append((corner, vdd, vwl, low_node(vdd, vwl, DRAWN_RATIO, nmos), ratio, pull_down_width(ratio)))
+        ratio = min_cell_ratio(vdd, vwl, cell)
+        rows.append((corner, vdd, vwl, low_node(vdd, vwl, DRAWN_RATIO, cell), ratio, pull_down_width(ratio)))
     return rows
 
 

@@ -13,8 +13,9 @@ import static_read as model  # noqa: E402
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 # Round numbers, so every answer below is worked by hand
-NMOS = model.Nmos(vt0=0.4, gamma=0.0, phi2=0.8, kp_sat=100e-6, kp_lin=100e-6)
-PMOS = model.Pmos(vt0=0.4, kp_sat=100e-6)
+CELL = model.Cell(model.Access(vt0=0.4, gamma=0.0, phi2=0.8, kp_sat=100e-6),
+                  model.PullDown(vt0=0.4, kp_lin=100e-6, kp_sat=100e-6),
+                  model.PullUp(vt0=0.4, kp_sat=100e-6))
 
 
 # ---------------------------------------------------------------- pass level
@@ -58,31 +59,32 @@ def test_paper_ratio_grows_as_supply_falls():
 # ---------------------------------------------------------------- 6T form
 def test_low_node_balance():
     # gamma 0, ratio 1, rail at 1.2 V: v^2 - 1.6 v + 0.32 = 0 gives 0.2343 V
-    assert model.low_node(1.2, 1.2, 1.0, NMOS) == pytest.approx(0.2343, abs=5e-4)
+    assert model.low_node(1.2, 1.2, 1.0, CELL) == pytest.approx(0.2343, abs=5e-4)
 
 
 def test_trip_point():
-    # beta ratio 2.3077 / 0.5 = 4.615: (0.8 + 0.4 x 2.1483) / 3.1483 = 0.5271 V
-    assert model.trip_point(1.2, 1.0, NMOS, PMOS) == pytest.approx(0.5271, abs=5e-4)
+    # beta ratio 2.3077 / 0.375 = 6.154: (0.8 + 0.4 x 2.4807) / 3.4807 = 0.5149 V
+    assert model.trip_point(1.2, 1.0, CELL) == pytest.approx(0.5149, abs=5e-4)
 
 
 def test_min_cell_ratio_known_answer():
-    # limit 0.4371 V: 0.5 (1.2 - 0.4371 - 0.4)^2 / ((0.8 - 0.2185) 0.4371) = 0.2592
-    ratio = model.min_cell_ratio(1.2, 1.2, NMOS, PMOS, drawn_ratio=1.0)
-    assert ratio == pytest.approx(0.2592, abs=0.002)
+    # limit 0.4249 V: 0.5 (1.2 - 0.4249 - 0.4)^2 / ((0.8 - 0.2125) 0.4249) = 0.2818
+    ratio = model.min_cell_ratio(1.2, 1.2, CELL, drawn_ratio=1.0)
+    assert ratio == pytest.approx(0.2818, abs=0.002)
 
 
 def test_min_cell_ratio_falls_as_rail_falls():
-    ratios = [model.min_cell_ratio(1.2, vwl, NMOS, PMOS, drawn_ratio=1.0) for vwl in (1.2, 1.1, 1.0)]
+    ratios = [model.min_cell_ratio(1.2, vwl, CELL, drawn_ratio=1.0) for vwl in (1.2, 1.1, 1.0)]
     assert ratios[0] > ratios[1] > ratios[2]
-    # 0.5 (1.0 - 0.4371 - 0.4)^2 / 0.2542 = 0.0523, a fifth of the full-rail figure
-    assert ratios[2] == pytest.approx(0.0523, abs=0.002)
+    # 0.5 (1.0 - 0.4249 - 0.4)^2 / 0.2497 = 0.0614, under a quarter of the full-rail figure
+    assert ratios[2] == pytest.approx(0.0614, abs=0.002)
 
 
-def test_body_effect_raises_no_ratio():
-    with_body = model.Nmos(vt0=0.4, gamma=0.4, phi2=0.8, kp_sat=100e-6, kp_lin=100e-6)
-    assert model.min_cell_ratio(1.2, 1.2, with_body, PMOS, drawn_ratio=1.0) < model.min_cell_ratio(
-        1.2, 1.2, NMOS, PMOS, drawn_ratio=1.0)
+def test_body_effect_lowers_ratio():
+    # The body effect weakens the access device at the raised low node
+    with_body = model.Cell(model.Access(vt0=0.4, gamma=0.4, phi2=0.8, kp_sat=100e-6), CELL.pull_down, CELL.pull_up)
+    assert model.min_cell_ratio(1.2, 1.2, with_body, drawn_ratio=1.0) < model.min_cell_ratio(
+        1.2, 1.2, CELL, drawn_ratio=1.0)
 
 
 def test_pull_down_width_on_grid():
@@ -108,7 +110,7 @@ def test_garbled_devices_file():
 
 
 def test_missing_parameter():
-    with pytest.raises(model.ModelError, match="typical.nmos: missing gamma"):
+    with pytest.raises(model.ModelError, match="typical.access: missing gamma"):
         model.load_devices(CASES / "devices_missing_gamma.toml")
 
 

@@ -1,0 +1,118 @@
+logic_phases  sequencer phases of a write and a read cycle, RTL and gate level
+* ------------------------------------------------------------------------
+* logic_phases.sp  phase edges of both sequencer views
+* ------------------------------------------------------------------------
+.include benches/lib/sequencer_rtl.spice
+.include build/gl/sequencer_fastwake.spice
+
+* ---------------------------------------------------------------- supply
+vsupply vddp_src 0 {vdd}
+rsupply vddp_src vddp 0.5
+.csparam half = {vdd/2}
+
+* ---------------------------------------------------------------- sequencers
+* Both views take the same pins. Each output drives the kit buffer that
+* follows it in the macro core.
+xrtl clk rst_n pd cs we latch_rtl pre_n_rtl wlen_n_rtl sae_rtl wden_rtl ready_rtl vddp 0 sequencer_fastwake_rtl
+xgl  clk rst_n pd cs we latch_gl  pre_n_gl  wlen_n_gl  sae_gl  wden_gl  ready_gl  vddp 0 sequencer_fastwake
+
+xload_latch_rtl  b_latch_rtl  latch_rtl  vddp 0 sg13g2_buf_4
+xload_pre_n_rtl  b_pre_n_rtl  pre_n_rtl  vddp 0 sg13g2_buf_8
+xload_wlen_n_rtl b_wlen_n_rtl wlen_n_rtl vddp 0 sg13g2_buf_2
+xload_sae_rtl    b_sae_rtl    sae_rtl    vddp 0 sg13g2_buf_8
+xload_wden_rtl   b_wden_rtl   wden_rtl   vddp 0 sg13g2_buf_4
+xload_latch_gl   b_latch_gl   latch_gl   vddp 0 sg13g2_buf_4
+xload_pre_n_gl   b_pre_n_gl   pre_n_gl   vddp 0 sg13g2_buf_8
+xload_wlen_n_gl  b_wlen_n_gl  wlen_n_gl  vddp 0 sg13g2_buf_2
+xload_sae_gl     b_sae_gl     sae_gl     vddp 0 sg13g2_buf_8
+xload_wden_gl    b_wden_gl    wden_gl    vddp 0 sg13g2_buf_4
+cready_rtl ready_rtl 0 5f
+cready_gl  ready_gl  0 5f
+
+* ---------------------------------------------------------------- stimulus
+* Clock edges at 0.625 ns + k x 1.25 ns. Reset ends at 2 ns, READY rises on
+* the fourth edge after it (6.875 ns), the write launches at 8.125 ns and the
+* read follows back to back at 18.125 ns.
+vclk clk_src 0 pulse(0 {vdd} 0.6n 0.05n 0.05n 0.575n 1.25n)
+rclk clk_src clk 50
+vrst rst_n_src 0 pwl(0 0 2.0n 0 2.05n {vdd})
+rrst rst_n_src rst_n 100
+vpd  pd_src 0 0
+rpd  pd_src pd 100
+vcs  cs_src 0 pwl(0 0 7.5n 0 7.55n {vdd} 18.75n {vdd} 18.8n 0)
+rcs  cs_src cs 100
+vwe  we_src 0 pwl(0 0 7.5n 0 7.55n {vdd} 8.75n {vdd} 8.8n 0)
+rwe  we_src we 100
+
+.save v(clk) v(ready_rtl) v(ready_gl)
++ v(latch_rtl) v(pre_n_rtl) v(wlen_n_rtl) v(sae_rtl) v(wden_rtl)
++ v(latch_gl) v(pre_n_gl) v(wlen_n_gl) v(sae_gl) v(wden_gl)
+.tran 50p 29n
+
+.control
+run
+
+* ---------------------------------------------------------------- launching edges
+meas tran t_write when v(clk)=$&half rise=7
+meas tran t_read  when v(clk)=$&half rise=15
+let step = 1.25e-9
+
+* ---------------------------------------------------------------- edges
+* Times are printed from the launching edge, so the step of an edge is the
+* whole part of the time divided by 1.25 ns.
+foreach view rtl gl
+  meas tran ready_$view when v(ready_$view)=$&half rise=1
+  let ready_ns = (ready_$view - 2e-9) * 1e9
+  echo "ready_after_reset_{$view}_ns = $&ready_ns"
+
+  let t0 = t_write - 0.2e-9
+  meas tran w_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t0
+  meas tran w_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t0
+  meas tran w_wlen_n_fall_$view when v(wlen_n_$view)=$&half fall=1 td=$&t0
+  meas tran w_wden_rise_$view   when v(wden_$view)=$&half   rise=1 td=$&t0
+  meas tran w_wlen_n_rise_$view when v(wlen_n_$view)=$&half rise=1 td=$&t0
+  meas tran w_wden_fall_$view   when v(wden_$view)=$&half   fall=1 td=$&t0
+  meas tran w_pre_n_fall_$view  when v(pre_n_$view)=$&half  fall=1 td=$&t0
+  meas tran w_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t0
+  let t1 = t_read - 0.2e-9
+  meas tran w_sae_max_$view max v(sae_$view) from=$&t0 to=$&t1
+
+  meas tran r_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t1
+  meas tran r_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t1
+  meas tran r_wlen_n_fall_$view when v(wlen_n_$view)=$&half fall=1 td=$&t1
+  meas tran r_sae_rise_$view    when v(sae_$view)=$&half    rise=1 td=$&t1
+  meas tran r_wlen_n_rise_$view when v(wlen_n_$view)=$&half rise=1 td=$&t1
+  meas tran r_sae_fall_$view    when v(sae_$view)=$&half    fall=1 td=$&t1
+  meas tran r_pre_n_fall_$view  when v(pre_n_$view)=$&half  fall=1 td=$&t1
+  meas tran r_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t1
+  meas tran r_wden_max_$view max v(wden_$view) from=$&t1 to=28.9e-9
+
+  foreach edge latch_fall pre_n_rise wlen_n_fall wden_rise wlen_n_rise wden_fall pre_n_fall latch_rise
+    let ns = (w_{$edge}_$view - t_write) * 1e9
+    echo "write_{$edge}_{$view}_ns = $&ns"
+  end
+  foreach edge latch_fall pre_n_rise wlen_n_fall sae_rise wlen_n_rise sae_fall pre_n_fall latch_rise
+    let ns = (r_{$edge}_$view - t_read) * 1e9
+    echo "read_{$edge}_{$view}_ns = $&ns"
+  end
+  let mv = w_sae_max_$view * 1e3
+  echo "write_sae_max_{$view}_mv = $&mv"
+  let mv = r_wden_max_$view * 1e3
+  echo "read_wden_max_{$view}_mv = $&mv"
+end
+
+* ---------------------------------------------------------------- views against each other
+let worst = 0
+foreach edge latch_fall pre_n_rise wlen_n_fall wden_rise wlen_n_rise wden_fall pre_n_fall latch_rise
+  let worst = max(worst, abs(w_{$edge}_gl - w_{$edge}_rtl))
+end
+foreach edge latch_fall pre_n_rise wlen_n_fall sae_rise wlen_n_rise sae_fall pre_n_fall latch_rise
+  let worst = max(worst, abs(r_{$edge}_gl - r_{$edge}_rtl))
+end
+let worst_ps = worst * 1e12
+echo "view_mismatch_max_ps = $&worst_ps"
+let points = length(time)
+echo "timepoints = $&points"
+rusage time
+.endc
+.end

@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------
+* periphery.spice  header, generator, phase drivers and row decoder
+* ------------------------------------------------------------------------
+.subckt periphery a0 a1 a2 a3 trim0 trim1 trim2 pd ibias
++ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ latch pre_n sae wden vdd vddp vss
+
+* ---------------------------------------------------------------- supplies
+xswitch pd vdd vddp vss power_switch
+xgen    ibias trim0 trim1 trim2 pd vwl vdd vss wl_generator
+
+* ---------------------------------------------------------------- phase drivers
+* Kit buffers on VDDP, so they lose their supply in standby and PRE_N decays
+* low, which leaves the precharge devices holding the bitlines at VDD.
+xbuf_latch latch  seq_latch  vddp vss sg13g2_buf_4
+xbuf_pre   pre_n  seq_pre_n  vddp vss sg13g2_buf_8
+xbuf_wlen  wlen_n seq_wlen_n vddp vss sg13g2_buf_2
+xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_8
+xbuf_wden  wden   seq_wden   vddp vss sg13g2_buf_4
+
+* phase line wires: 16 columns of 2.5 um plus 20 um of routing, 0.2 fF/um
+cw_latch latch  vss 12f
+cw_pre   pre_n  vss 12f
+cw_sae   sae    vss 12f
+cw_wden  wden   vss 12f
+cw_wlen  wlen_n vss 4f
+
+* ---------------------------------------------------------------- decoder
+xdecoder a0 a1 a2 a3 latch wlen_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vddp vss row_decoder
+.ends periphery

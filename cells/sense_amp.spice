@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------
+* sense_amp.spice  StrongARM sense amplifier with SR latch
+* ------------------------------------------------------------------------
+* While SAE is low every inner node is reset to VDDP and the NAND latch holds
+* Q. Only NMOS gates touch the bitlines, because VDDP collapses in standby
+* while the bitlines stay at VDD.
+.subckt sense_amp bl blb sae q vddp vss
+
+* ---------------------------------------------------------------- StrongARM
+xtail  tail    sae   vss     vss  sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=4.38u         $ fast discharge at slow
+xinl   left_d  bl    tail    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=6.72u  $ input pair, area for offset, about 6 fF on each bitline
+xinr   right_d blb   tail    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=6.72u
+xnl    left    right left_d  vss  sg13_lv_nmos w=2.0u l=0.26u as=0.38p ad=0.68p ps=4.38u pd=4.68u         $ long for matching
+xnr    right   left  right_d vss  sg13_lv_nmos w=2.0u l=0.26u as=0.38p ad=0.68p ps=4.38u pd=4.68u
+xpl    left    right vddp    vddp sg13_lv_pmos w=2.0u l=0.26u as=0.38p ad=0.38p ps=4.38u pd=4.38u         $ long for matching
+xpr    right   left  vddp    vddp sg13_lv_pmos w=2.0u l=0.26u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+
+* The reset devices are wide on purpose. While SAE rises they still load
+* the pair, which then amplifies before the latch takes over, and this
+* lowers both the offset and the resolve time at slow.
+xrl    left    sae   vddp    vddp sg13_lv_pmos w=3.0u l=0.13u as=0.57p ad=0.57p ps=6.38u pd=6.38u
+xrr    right   sae   vddp    vddp sg13_lv_pmos w=3.0u l=0.13u as=0.57p ad=0.57p ps=6.38u pd=6.38u
+xrdl   left_d  sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+xrdr   right_d sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+
+* ---------------------------------------------------------------- NAND latch
+* The NMOS gated by left or right sits at the foot of its stack, so its
+* source and drain stay at VSS whatever Q holds. With the stack the other
+* way round, the inverted channel loads only one side and adds an offset
+* of tens of mV towards the last Q.
+xsp1   hold    left    vddp    vddp sg13_lv_pmos w=0.45u l=0.13u as=0.09p ad=0.09p ps=1.28u pd=1.28u  $ kept small, its drain follows Q
+xsp2   hold    hold_n  vddp    vddp sg13_lv_pmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=0.98u pd=0.98u
+xsn1   hold    hold_n  set_mid vss  sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.10p ps=0.98u pd=1.28u
+xsn2   set_mid left    vss     vss  sg13_lv_nmos w=0.30u l=0.13u as=0.10p ad=0.06p ps=1.28u pd=0.98u
+xrp1   hold_n  right   vddp    vddp sg13_lv_pmos w=0.45u l=0.13u as=0.09p ad=0.09p ps=1.28u pd=1.28u
+xrp2   hold_n  hold    vddp    vddp sg13_lv_pmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=0.98u pd=0.98u
+xrn1   hold_n  hold    rst_mid vss  sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.10p ps=0.98u pd=1.28u
+xrn2   rst_mid right   vss     vss  sg13_lv_nmos w=0.30u l=0.13u as=0.10p ad=0.06p ps=1.28u pd=0.98u
+
+* ---------------------------------------------------------------- Q driver
+xqp    q       hold_n  vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ output wire and next stage
+xqn    q       hold_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+.ends sense_amp

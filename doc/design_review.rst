@@ -1,0 +1,136 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their coverage
+.. ------------------------------------------------------------------------
+
+=====================================
+bomreadguard design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it (headroom, stability and start-up at the worst corner, the logic's
+sequences, leakage and power budgets, and the CPU time of the longest run).
+The table below lists each fault that a failing case showed, its severity,
+the fix taken into the design, and the test or run that covers it now. A
+finding whose covering part is not built yet is marked open, with its reason.
+Findings R1 to R10 come from the first review of the plan, S1 from a second
+reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R1
+     - A read of word 5 through a NAND predecoder, a row NOR with WLEN and
+       one inverter on VWL inverts three times, so the fifteen unselected
+       wordlines open, and all sixteen while WLEN is inactive.
+     - blocks the design
+     - The row NOR takes WLEN_N, and an inverter on VDDP and the driver
+       inverter on VWL follow it, so only the selected row rises to VWL.
+     - macro_rw reads all 16 words (function_typical). column_read prints the
+       highest unselected wordline, held below 50 mV by the project's own row
+       wl_unselected.
+   * - R2
+     - The static read model with the rail in the high node asks for a cell
+       ratio of 8.8 at 1.2 V and 3,600 at 1.0 V, and has no solution at slow.
+       The paper's analysis is for a resistor-load cell.
+     - blocks the design
+     - The model uses the 6T form: the pull-down's gate at VDD, the rail only
+       in the access current, with the body effect at the low node, and the
+       limit at the opposite trip point less 90 mV. The paper's pass level
+       stays for the specification's test.
+     - model/test_static_read.py: 0.630 V and 0.75 V, the paper's worked
+       example (1.366 V, 0.616 V, 1.99), and the ratio falling as the rail
+       falls.
+   * - R3
+     - At fast with PD high, 25 kit buffers leak 330 to 560 nA and the cells
+       333 nA at ratio 1, against 512 nA for the macro.
+     - loses a row (standby leakage)
+     - Periphery and logic sit on VDDP behind a long-channel PMOS header.
+       Array, precharge and generator stay on VDD. The budget is kept by
+       device, and the cell ratio is settled together with it.
+     - macro_leakage, with the gate-level sequencer in the netlist
+       (standby_leakage).
+   * - R4
+     - At typical and 100 MHz, 25 flip-flops clocked at 800 MHz cost 0.5 to
+       0.7 mW, which a transistor-only power figure would not see.
+     - loses a row (power)
+     - A Johnson counter that stops when idle, CS and WE behind a clock gate,
+       A and D in transistor latches, and the logic counted as kit cells.
+     - macro_power, with the gate-level sequencer in the netlist (power).
+   * - R5
+     - A code balanced at typical leaves the access device 0.13 V of overdrive
+       at sf, 1.08 V, -40 C, instead of 0.32 V, so write margin there falls by
+       about 0.19 V.
+     - loses a row (write margin)
+     - The code is chosen on the typical die by the worst margin predicted
+       over temperature and supply, and the pull-up is sized for write margin
+       at sf, 1.08 V, -40 C.
+     - cell_wm at sf_cold (write_margin), and the trim search's record of both
+       margins for all eight codes.
+   * - R6
+     - ngspice cuts its step tenfold at every breakpoint, near 350 timepoints
+       a macro cycle, so the full pattern alone costs 30 to 50 minutes and CI
+       nears 120 minutes on two cores.
+     - blocks CI on two cores
+     - Whole-macro decks set a maximum step of 50 ps and save only what they
+       measure, budgets are counted in timepoints, no planted fault is aimed
+       at a whole-macro row, and the time limit of macro_rw follows its
+       measured time.
+     - The README states each whole-macro bench's CPU time and timepoints,
+       and the wall time of CI.
+   * - R7
+     - The access bench at slow had no logic clock-to-output (0.27 to 0.39 ns)
+       and one sense amplifier on SAE, so 2.95 ns read near 3.3 ns in silicon
+       and the stretch row passed falsely.
+     - costs margin
+     - column_read runs the gate-level sequencer and carries the phase loads
+       of the other 15 columns.
+     - column_read (read_access and read_access_stretch).
+   * - R8
+     - With PD high the bench's 10 uA still flows into IBIAS (39 nA a bit),
+       which a VDD-only figure misses, or the opened pin charges to the
+       source's compliance.
+     - hides a lost row (standby leakage)
+     - A series switch opens IBIAS in standby, the bench source is a PMOS
+       mirror on its own supply, and the figure counts VDD and IBIAS.
+     - macro_leakage (standby_leakage), and wlgen_startup, which starts from
+       the standby state by transient.
+   * - R9
+     - PD rising during an access drops VWL before SAE, power-up with PD low
+       never starts the wake-up count, and requests during the count are
+       lost without notice.
+     - loses function at mode changes
+     - PD changes only between cycles (datasheet rule), RST_N is held low
+       during standby and the rail ramp, READY rises after the wake-up count,
+       and requests are ignored while READY is low.
+     - macro_wakeup at typical (PD falls, reset, READY, first write and
+       read). Open: the wake-up run at the other corners and the sequencer's
+       own bench cases, which are not built yet.
+   * - R10
+     - With PD high nothing can be written, so the leakage bench's cell states
+       come from an operating point and may sit metastable, drawing
+       microamps.
+     - spurious loss of a row (standby leakage)
+     - One storage node of each cell is set by .ic without uic, the one place
+       where a state comes from the operating point.
+     - macro_leakage prints how many cells end in their set state.
+   * - S1
+     - In standby the bitlines sit at VDD while VDDP collapses. Write-driver
+       restore PMOS on VDDP, with drains on the bitlines, forward-bias their
+       drain junctions and hold VDDP a diode drop below VDD, so the switched
+       logic leaks past the open header. A and D pins held high would feed
+       the same path through input transmission gates, from the user's
+       drivers, which the row does not count.
+     - loses a row (standby leakage)
+     - The restore PMOS have their sources and n-wells on VDD, and the A and
+       D pins reach only transistor gates (clocked-inverter latch inputs).
+     - macro_leakage holds A and D high and adds their pin current to the
+       figure.
