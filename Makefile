@@ -7,7 +7,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build sim test clean
+.PHONY: all build benches sim demo trim-record test clean
 
 all: build
 
@@ -38,8 +38,22 @@ build/gl/%.spice: build/gl/%.v scripts/gl2spice.py
 	$(PYTHON) scripts/gl2spice.py $< $@
 
 # ---------------------------------------------------------------- benches
+# The whole-macro decks are typed out by their generator and committed.
+benches:
+	$(PYTHON) benches/gen_macro.py
+
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The whole macro writes and reads both patterns at typical and prints each word read.
+demo: build
+	signoff sim $(CONFIG) macro_rw --corner typical
+	@grep -h "read cycle" build/signoff/bomreadguard.sim.macro_rw/spec/macro_rw/typical/run.log
+
+# Trim search at typical; its record is committed as doc/trim_record.rst.
+trim-record: build
+	signoff sim $(CONFIG) trim_search --corner typical
+	cp build/signoff/bomreadguard.sim.trim_search/spec/trim_search/typical/trim_record.rst doc/trim_record.rst
 
 test: build
 	$(PYTHON) -m pytest -q model tests

@@ -23,7 +23,7 @@ xload  vwl    sel    vddc  0  wlgen_load
 
 .control
 save v(vwl) v(pd)
-tran 0.1n 2.3u
+tran 1n 2.3u
 
 * ---------------------------------------------------------------- release and final level
 let last = length(time) - 1
@@ -36,6 +36,7 @@ let drift = vecmax(abs(v(vwl) - v_final) * late) / 1m
 let outside = abs(v(vwl) - v_final) gt 5m
 let t_last = vecmax(time * outside)
 let settle = (t_last - t_release) / 1n
+
 * A rail still moving at the end has no final value, so no figure is printed.
 if drift < 1
   echo "settle_ns = $&settle"

@@ -21,7 +21,7 @@ endmodule
 
 // ---------------------------------------------------------------- sequencer
 module sequencer #(
-    parameter int WAKE_CYCLES = 1024
+    parameter int WAKE_CYCLES = 512
 ) (
     input  logic clk,
     input  logic rst_n,

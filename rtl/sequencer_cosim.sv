@@ -6,7 +6,7 @@
 // d_cosim hands the first node of a bridge list to the highest bit, so the
 // concatenations below follow the node order of the SPICE instance.
 module sequencer_cosim #(
-    parameter int WAKE_CYCLES = 1024
+    parameter int WAKE_CYCLES = 512
 ) (
     input  logic [4:0] pins_in,
     output logic [5:0] pins_out

@@ -24,7 +24,7 @@ xload  vwl    sel    vddc  0  wlgen_load
 
 .control
 save v(vwl)
-tran 10p 1.5u 0.9u
+tran 1n 1.2u 0.9u
 let droop = (v(vwl)[0] - vecmin(v(vwl))) / 1m
 echo "droop_mv = $&droop"
 .endc

@@ -2,7 +2,7 @@
 * trim.spice  wordline underdrive code read by every bench
 * ------------------------------------------------------------------------
 * Chosen code, held at every corner
-.param trim_code = 4
+.param trim_code = 3
 
 * ---------------------------------------------------------------- code bits
 .param trim_b0 = {trim_code - 2*floor(trim_code/2)}

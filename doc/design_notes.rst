@@ -1,0 +1,151 @@
+.. ------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ------------------------------------------------------------------------
+
+============================
+bomreadguard design notes
+============================
+
+Each note records one failure met while the first cut was built, with its
+cause and the fix taken. Figures are from the schematic with the kit's
+models.
+
+1. Cell and column
+==================
+
+1.1 Symmetric cell left metastable
+   The cell settled between its states in the read Vmin DC sweep, and a
+   ``.nodeset`` given as ``{vdd}`` was ignored. The write margin and Vmin
+   sweeps now write the cell within the same sweep before they measure it.
+
+1.2 False butterfly lobes
+   The rotated-axes sweep has stretches beyond the rails where the two
+   curves still part, which reported 230 mV of RSNM at fast against a true
+   110 mV. The lobes are now bounded by the outer crossings of the gap, and
+   the bench stops with an error unless it finds exactly three.
+
+1.3 Sense latch memory
+   The NAND latch loaded one StrongARM output through a channel that
+   depended on Q, which gave 70 mV of memory towards the last Q. The
+   left and right NMOS were moved to the foot of each stack, which left
+   about 1 mV.
+
+1.4 Slow sense amplifier at slow
+   At slow the StrongARM stalled near its trip point (350 to 450 ps, offset
+   sigma 25 to 34 mV). A wider input pair (4/0.13 um), long cross-coupled
+   devices (2/0.26 um) and wider reset PMOS brought it to 218 ps and 12 mV.
+
+1.5 Kickback in the sense benches
+   Kickback had not decayed between decisions, so the split was 36 mV and
+   not the 50 mV applied. SAE now stays low for ten time constants, and the
+   offset bench uses the real precharge cell with injected steps.
+
+1.6 Convergence at the end of the Vmin sweep
+   The reverse supply sweep lost convergence at 0.375 V, which voided the
+   run. The sweep now ends at 0.40 V, below every Vmin found.
+
+2. Generator
+============
+
+2.1 Mirror ratio
+   A 40/1 um diode sat at 0.23 V of VGS, and the wide mirror outputs ran up
+   to 75 % high because these NMOS have low output resistance even at 2 um.
+   The mirror uses 1/1 um unit fingers, with the finger count of each output
+   set for its drain voltage.
+
+2.2 Input pair out of headroom at code 0
+   An 8/0.5 um input pair left 8 mV across one device at code 0, so the rail
+   sat 41 mV low and the smallest step was 9 mV. A 2/0.13 um pair holds a
+   higher VGS, and a 40/0.5 um output PMOS in weak inversion needs less gate
+   drive.
+
+2.3 Wide single fingers
+   sg13_lv_pmos gives wrong currents for one finger above about 10 um. Wide
+   devices use ``ng`` with 5 um fingers.
+
+2.4 Long NMOS leak more
+   Long sg13_lv NMOS leak more than short ones at fast (about 10 nA/um), so
+   long channels alone did not hold the standby budget. PMOS headers now cut
+   the replica and the ladder from VDD in standby, so vrep falls to ground.
+
+2.5 Start-up slew of the Miller capacitor
+   A Miller capacitor held across the full supply in standby needed about
+   0.7 us of tail current to discharge. It is lifted off the rail and
+   precharged to VDD in standby, so it wakes with little charge to move.
+
+2.6 Bias switch at 0.9 V
+   The minimum IBIAS switch dropped 0.39 V at 0.9 V, ss, -40 C, and the bias
+   fell to 7.1 uA. A larger switch gives 8.7 uA and costs about 4 nA of
+   standby current.
+
+2.7 Static current at fast
+   The generator drew 26.5 uA at fast against 25 uA. The replica sink was
+   trimmed to 9 units and the output sink to 7, giving 23.8 uA.
+
+2.8 Reservoir droop at fast
+   3 pF drooped 11.8 mV at fast, where the rail is highest and the driver
+   adds its own charge to the row. The reservoir is 2,880 um2 (3.9 pF at the
+   low-capacitance corner), and the Miller capacitor grew to 484 um2 to keep
+   66 degrees of phase margin.
+
+3. Decoder, logic and power switch
+==================================
+
+3.1 Decoupling device wired wrong
+   The VDDP decoupling NMOS had drain and gate swapped, so it gave about
+   8 fF instead of picofarads. An AC capacitance check found it. About 8 pF
+   (640 um2 of gate) then brought the droop from 119 mV to 35 mV.
+
+3.2 Unresolved sense latches in the droop bench
+   The sense latches start unresolved and flip on their own, which set a
+   false rest level. A first read now settles them, and the measured read
+   comes a cycle later with reversed data.
+
+3.3 Operating point of the decoder bench
+   256 unresolved cells forced gmin stepping for about 600 s. Every cell is
+   set by ``.ic``, and only four rows carry real cells.
+
+3.4 Yosys dropped one variant
+   The second read set a top attribute, and synth removed the other module.
+   The top attributes are cleared and the design is not flattened.
+
+3.5 No chparam after read_slang
+   read_slang elaborates at once. The fast wake-up variant takes its count
+   through ``-G WAKE_CYCLES=4`` and a rename, and the Makefile passes the
+   same value to Icarus.
+
+3.6 d_cosim bit order
+   A counter test showed that the first node of a bridge list is the
+   vector's most significant bit. The wrapper's concatenations follow the
+   node order.
+
+3.7 RTL view early against the gate-level view
+   The RTL phases came 252 ps before the gate-level ones at typical. A
+   d_cosim delay of 350 ps brought the gap to 58 ps.
+
+4. Benches and model
+====================
+
+4.1 Measures in a deck run from .control
+   ``.meas`` lines beside a ``tran`` issued in ``.control`` made ngspice run
+   the transient a second time in batch mode, and their results were not
+   vectors there, so the bit count failed. The whole-macro decks now compare
+   samples of a linearized grid with vector operations, which also keeps
+   ``meas`` from printing lines that read as figures.
+
+4.2 CPU time of the whole macro
+   macro_short took 70 ms a timepoint at reltol 1e-4 (2.9 Newton iterations
+   a point over about 3,000 PSP devices). The whole-macro decks relax reltol
+   to 1e-3, which halved the time and kept every bit.
+
+4.3 Self-consistent cell ratio ran to zero
+   A first form of the static read model solved for the ratio with the trip
+   point of the candidate pull-down. The trip point rose faster than the low
+   node as the pull-down shrank, and the iteration ran to a ratio of zero.
+   The trip point is now taken for the drawn cell, so the model checks the
+   drawn ratio against the one it needs.
+
+4.4 Kit cells defined twice
+   The configuration included the kit's standard-cell netlist, which signoff
+   already adds for the cells in use, so every run warned of redefined
+   subcircuits. The include was removed.
