@@ -14,7 +14,7 @@ xgen    ibias trim0 trim1 trim2 pd vwl vdd vss wl_generator
 * Kit buffers on VDDP, so they lose their supply in standby and PRE_N decays
 * low, which leaves the precharge devices holding the bitlines at VDD.
 xbuf_latch latch  seq_latch  vddp vss sg13g2_buf_4
-xbuf_pre   pre_n  seq_pre_n  vddp vss sg13g2_buf_8
+xbuf_pre   pre_n  seq_pre_n  vddp vss sg13g2_buf_4
 xbuf_wlen  wlen_n seq_wlen_n vddp vss sg13g2_buf_2
 xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_8
 xbuf_wden  wden   seq_wden   vddp vss sg13g2_buf_4

@@ -15,13 +15,14 @@ xnr    right   left  right_d vss  sg13_lv_nmos w=2.0u l=0.26u as=0.38p ad=0.68p 
 xpl    left    right vddp    vddp sg13_lv_pmos w=2.0u l=0.26u as=0.38p ad=0.38p ps=4.38u pd=4.38u         $ long for matching
 xpr    right   left  vddp    vddp sg13_lv_pmos w=2.0u l=0.26u as=0.38p ad=0.38p ps=4.38u pd=4.38u
 
-* The reset devices are wide on purpose. While SAE rises they still load
-* the pair, which then amplifies before the latch takes over, and this
-* lowers both the offset and the resolve time at slow.
-xrl    left    sae   vddp    vddp sg13_lv_pmos w=3.0u l=0.13u as=0.57p ad=0.57p ps=6.38u pd=6.38u
-xrr    right   sae   vddp    vddp sg13_lv_pmos w=3.0u l=0.13u as=0.57p ad=0.57p ps=6.38u pd=6.38u
-xrdl   left_d  sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
-xrdr   right_d sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+* The reset devices still load the pair while SAE rises, so it amplifies
+* before the latch takes over. Wider ones lower the offset a little more,
+* but they load SAE in all sixteen columns: 2 um and 1 um keep the offset
+* sigma at 12.5 mV and resolve 50 mV in 245 ps at slow.
+xrl    left    sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+xrr    right   sae   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u as=0.38p ad=0.38p ps=4.38u pd=4.38u
+xrdl   left_d  sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.19p ps=2.38u pd=2.38u
+xrdr   right_d sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.19p ps=2.38u pd=2.38u
 
 * ---------------------------------------------------------------- NAND latch
 * The NMOS gated by left or right sits at the foot of its stack, so its

@@ -123,6 +123,19 @@ models.
    The RTL phases came 252 ps before the gate-level ones at typical. A
    d_cosim delay of 350 ps brought the gap to 58 ps.
 
+3.8 Power over its limit
+   macro_power read 378 uW at typical against 350 uW. Ammeters on each
+   block's supply gave 166 uW in the sequencer (three clock gates at every
+   edge and five flip-flops stepped eight times a cycle), 70 uW in the phase
+   buffers and their lines, 42 uW in the sense amplifiers and 46 uW in the
+   bitlines. The wake-up counter is now gated by a plain AND and the write
+   flag is a latch open at idle steps, which leaves one clock gate
+   (148 uW, then 143 uW). The sense amplifier's reset devices went from 3
+   and 2 um to 2 and 1 um (offset sigma 12.5 mV against 11.4 mV, resolve
+   245 ps at slow), the precharge devices from 1 um to 0.6 um (restore
+   420 ps at slow) and the PRE_N buffer from buf_8 to buf_4. The same run
+   then read 336 uW.
+
 4. Benches and model
 ====================
 
@@ -149,3 +162,19 @@ models.
    The configuration included the kit's standard-cell netlist, which signoff
    already adds for the cells in use, so every run warned of redefined
    subcircuits. The include was removed.
+
+4.5 No sum() in ngspice
+   The access measure counted grid points below the threshold with sum(),
+   which ngspice does not have, so column_read printed no access time. The
+   count is now the mean of the comparison times the window's length.
+
+4.6 Cycles launched one edge early
+   The benches raised CS 2.5 ns before the launching edge, so the idle
+   sequencer saw it one edge earlier and launched there. Every cycle ran a
+   period early, and column_read timed access from the edge after the true
+   launching edge, a period short (3.0 ns read, and 4.1 ns from the true edge at slow,
+   85 C). CS now rises half a period before the launching edge.
+
+4.7 No CPU time in the logs
+   ``rusage totcputime`` prints nothing in ngspice 45. The benches use
+   ``rusage time``, which prints the total analysis time.

@@ -19,6 +19,17 @@ module clock_gate (
     assign GCLK = CLK & gate_latched;
 endmodule
 
+// ---------------------------------------------------------------- clock AND
+// Retyped to the kit's sg13g2_and2_1 in the same way. Its NAND input stage
+// holds still while B is low, so a stopped clock costs no power inside it.
+module clock_and (
+    input  logic A,
+    input  logic B,
+    output logic X
+);
+    assign X = A & B;
+endmodule
+
 // ---------------------------------------------------------------- sequencer
 module sequencer #(
     parameter int WAKE_CYCLES = 512
@@ -43,7 +54,7 @@ module sequencer #(
     logic       write;
     logic [WAKE_WIDTH-1:0] wake_count;
     logic       idle, launch, running;
-    logic       step_clk, launch_clk, wake_clk;
+    logic       step_clk, wake_clk;
 
     assign reset_n = rst_n & ~pd;
 
@@ -62,15 +73,20 @@ module sequencer #(
         else          step <= {~step[0], step[3:1]};
 
     // Request flag
-    // CS is held in the counter itself, so only WE needs a register.
-    clock_gate launch_gate (.CLK(clk), .GATE(launch), .GCLK(launch_clk));
-
-    always_ff @(posedge launch_clk or negedge reset_n)
-        if (!reset_n) write <= 1'b0;
-        else          write <= we;
+    // CS is held in the counter itself, so only WE needs storing. A latch
+    // open at idle steps follows WE and closes when the launching edge moves
+    // the counter, which costs no clock power. WE must therefore be held for
+    // one clock-to-output of the counter after that edge.
+    always_latch
+        if (!reset_n)  write <= 1'b0;
+        else if (idle) write <= we;
 
     // Wake-up count
-    clock_gate wake_gate (.CLK(clk), .GATE(~ready), .GCLK(wake_clk));
+    // A plain AND gates this clock to save a clock gate's power at every
+    // clock edge. READY rises just after a rising edge and cuts that pulse
+    // short, which is harmless: READY can only be cleared by reset, and the
+    // count no longer matters once it is high.
+    clock_and wake_gate (.A(clk), .B(~ready), .X(wake_clk));
 
     always_ff @(posedge wake_clk or negedge reset_n)
         if (!reset_n) begin
