@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * trim.spice  wordline underdrive code read by every bench
 * ------------------------------------------------------------------------
-* Chosen code, held at every corner
+* Chosen code, held at every corner (doc/trim_record.rst, `make trim-record`)
 .param trim_code = 3
 
 * ---------------------------------------------------------------- code bits
