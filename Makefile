@@ -7,7 +7,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build benches sim demo trim-record test clean
+.PHONY: all build benches sim demo trim-record review plots test clean
 
 all: build
 
@@ -55,12 +55,24 @@ trim-record: build
 	signoff sim $(CONFIG) trim_search --corner typical
 	cp build/signoff/bomreadguard.sim.trim_search/spec/trim_search/typical/trim_record.rst doc/trim_record.rst
 
+# ---------------------------------------------------------------- waveforms
+# The review reads the macro_rw probes of the last whole run; `make plots`
+# also draws them into doc/ (schematic, typical).
+RW_WAVE := build/signoff/bomreadguard/spec/macro_rw/typical/macro_rw_wave.txt
+
+review:
+	$(PYTHON) scripts/wave_review.py $(RW_WAVE)
+
+plots:
+	$(PYTHON) scripts/wave_review.py $(RW_WAVE) --plot doc/macro_rw_wave.png
+
 test: build
 	$(PYTHON) -m pytest -q model tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	$(MAKE) review
 
 clean:
 	rm -rf build

@@ -181,7 +181,7 @@ echo "timepoints = $&points"
 rusage time
 """
     if wave:
-        text += f"wrdata {wave} {' '.join(PROBES)}\n"
+        text += f"wrdata {wave} {' '.join(PROBES)} v(q0) v(q15)\n"
     text += f"""
 * read checks on a uniform grid
 linearize {" ".join(f"v(q{bit})" for bit in range(BITS))} v(vdd) v(ibias) i(vsupply) i(vbias)
@@ -501,9 +501,14 @@ linearize {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 let ready_at = mean(v(ready) lt half) * length(time)
 let ready_ns = ready_at * {TSTEP} - {WAKE_RESET}
 echo "ready_ns = $&ready_ns"
-* rail at READY against the idle rail just before the first access
-let rail_error = abs(v(xmacro.xperiphery.vwl)[ready_at] - v(xmacro.xperiphery.vwl)[{quiet}]) * 1000
-echo "rail_error_mv = $&rail_error"
+* last point at which the rail is more than 5 mV from its idle level before the first access
+let rail_idle = v(xmacro.xperiphery.vwl)[{quiet}]
+let outside = abs(v(xmacro.xperiphery.vwl)[0,{quiet}] - rail_idle) gt 0.005
+let settled_at = vecmax(vector({quiet + 1}) * outside)
+let settle_ns = settled_at * {TSTEP} - {WAKE_PD_FALL}
+echo "rail_settle_ns = $&settle_ns"
+let margin_ns = (ready_at - settled_at) * {TSTEP}
+echo "ready_margin_ns = $&margin_ns"
 let vddp_at_ready = v(vddp)[ready_at]
 echo "vddp_at_ready_v = $&vddp_at_ready"
 * no wordline may open while READY is low, the ignored request included

@@ -178,3 +178,13 @@ models.
 4.7 No CPU time in the logs
    ``rusage totcputime`` prints nothing in ngspice 45. The benches use
    ``rusage time``, which prints the total analysis time.
+
+4.8 Slow factorisation at ss, -40 C
+   column_read at slow, -40 C took eight times the CPU time of the same
+   run at 85 C with the same number of timepoints. ngspice's statistics
+   put it in the matrix factorisation (191 s against 5 s for the sequencer
+   alone), where nodes reached only through off devices at ss, -40 C give
+   entries near the floating-point limit, and KLU could not find the
+   operating point there at all. A 1 TOhm shunt from every node to ground
+   (rshunt=1e12 in the configuration's options) brought the factorisation
+   back to 4 s with the same results.

@@ -111,9 +111,12 @@ reading of the plan and the specification.
      - PD changes only between cycles (datasheet rule), RST_N is held low
        during standby and the rail ramp, READY rises after the wake-up count,
        and requests are ignored while READY is low.
-     - macro_wakeup at typical (PD falls, reset, READY, first write and
-       read). Open: the wake-up run at the other corners and the sequencer's
-       own bench cases, which are not built yet.
+     - macro_wakeup at typical, with the product's count of 512 in the RTL
+       sequencer: PD falls, reset, a write requested during the count that
+       must be ignored, READY, then a read of the stored word, a write and a
+       read (project rows wakeup_function and wakeup_ready_after_rail). Open: the
+       wake-up run at the other corners, and the sequencer's own bench and
+       reset test, which are not built yet.
    * - R10
      - With PD high nothing can be written, so the leakage bench's cell states
        come from an operating point and may sit metastable, drawing
@@ -133,4 +136,5 @@ reading of the plan and the specification.
      - The restore PMOS have their sources and n-wells on VDD, and the A and
        D pins reach only transistor gates (clocked-inverter latch inputs).
      - macro_leakage holds A and D high and adds their pin current to the
-       figure.
+       figure (standby_leakage), and the project row standby_pin_current
+       holds that pin current alone to 20 nA at fast.
