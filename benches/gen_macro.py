@@ -245,6 +245,8 @@ def leakage_deck():
 {RELTOL}
 .control
 tran {TSTEP}n {idle}n 0 50p
+let points = length(time)
+echo "timepoints = $&points"
 rusage time
 linearize
 let last = length(time) - 1

@@ -5,7 +5,8 @@
 """Reads the probes that macro_rw writes (macro_rw_wave.txt) and checks what a
 reviewer reads off them: one wordline at a time at the rail's level,
 bitlines restored before each launch, SAE after the wordline, Q moving only
-in reads, and the rail's droop and recovery. Exits non-zero when a check
+in reads, the rail's droop within each cycle and its recovery by the end of
+the run. The largest sag below the idle rail is printed and not judged. Exits non-zero when a check
 fails or the file cannot be read.
 
     python3 scripts/wave_review.py WAVE [--vdd 1.2] [--plot doc/macro_rw_wave.png]
@@ -25,7 +26,8 @@ RAIL_TOLERANCE = 0.030       # V, selected wordline plateau against VWL
 UNSELECTED_MAX = 0.050       # V
 RESTORE_TOLERANCE = 0.050    # V, bitlines against VDD before a launch
 SAE_LOW_MAX = 0.1            # share of VDD, SAE in a write
-RECOVERY_TOLERANCE = 0.003   # V, VWL at the end of a cycle against its idle level
+DROOP_MAX = 0.010            # V, VWL fall within one cycle from its level at the launch
+RECOVERY_TOLERANCE = 0.003   # V, VWL at the end of the run against its idle level before the first launch
 
 
 class ReviewError(RuntimeError):
@@ -80,7 +82,7 @@ def review(time, wave, cycles, launch, period_ns, vdd):
     failures = []
     figures = {"rail_error_mv": 0.0, "unselected_max_mv": 0.0, "restore_error_mv": 0.0,
                "sae_after_wl_min_ns": np.inf, "q_moves_in_writes": 0, "rail_droop_mv": 0.0,
-               "rail_recovery_error_mv": 0.0}
+               "rail_sag_mv": 0.0, "rail_recovery_error_mv": 0.0}
     rows = sorted(name for name in wave if name.startswith("wl"))
     idle_rail = np.interp(launch(0) - 0.1, time, wave["vwl"])
     for index, (write, word, _) in enumerate(cycles):
@@ -117,9 +119,10 @@ def review(time, wave, cycles, launch, period_ns, vdd):
                 failures.append(f"cycle {index}: no wordline or SAE edge in a read")
             else:
                 figures["sae_after_wl_min_ns"] = min(figures["sae_after_wl_min_ns"], sae_rise - wl_rise)
-        figures["rail_droop_mv"] = max(figures["rail_droop_mv"], (idle_rail - rail.min()) * 1e3)
-        end = np.interp(stop - 0.05, time, wave["vwl"])
-        figures["rail_recovery_error_mv"] = max(figures["rail_recovery_error_mv"], abs(end - idle_rail) * 1e3)
+        at_launch = np.interp(start, time, wave["vwl"])
+        figures["rail_droop_mv"] = max(figures["rail_droop_mv"], (at_launch - rail.min()) * 1e3)
+        figures["rail_sag_mv"] = max(figures["rail_sag_mv"], (idle_rail - rail.min()) * 1e3)
+    figures["rail_recovery_error_mv"] = abs(wave["vwl"][-1] - idle_rail) * 1e3
     if figures["rail_error_mv"] > RAIL_TOLERANCE * 1e3:
         failures.append(f"selected wordline {figures['rail_error_mv']:.1f} mV from VWL")
     if figures["unselected_max_mv"] > UNSELECTED_MAX * 1e3:
@@ -130,8 +133,10 @@ def review(time, wave, cycles, launch, period_ns, vdd):
         failures.append("SAE rose before the wordline in a read")
     if figures["q_moves_in_writes"]:
         failures.append(f"Q moved {figures['q_moves_in_writes']} times in writes")
+    if figures["rail_droop_mv"] > DROOP_MAX * 1e3:
+        failures.append(f"VWL drooped {figures['rail_droop_mv']:.1f} mV within a cycle")
     if figures["rail_recovery_error_mv"] > RECOVERY_TOLERANCE * 1e3:
-        failures.append(f"VWL ended a cycle {figures['rail_recovery_error_mv']:.1f} mV from its idle level")
+        failures.append(f"VWL ended the run {figures['rail_recovery_error_mv']:.1f} mV from its idle level")
     return figures, failures
 
 

@@ -107,8 +107,29 @@ def test_unrestored_bitline_fails():
 def test_rail_not_recovered_fails():
     time, wave = clean_wave()
     wave["vwl"][time >= launch(2) + 5] = RAIL - 0.01
-    _, failures = run(time, wave)
-    assert any("ended a cycle" in failure for failure in failures)
+    figures, failures = run(time, wave)
+    assert figures["rail_recovery_error_mv"] == pytest.approx(10.0)
+    assert any("ended the run" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.015), (0.015, 0.004)])
+def test_deepest_droop_in_either_order(first, second):
+    time, wave = clean_wave()
+    wave["vwl"][(time >= launch(1) + 2) & (time < launch(1) + 2.2)] = RAIL - first
+    wave["vwl"][(time >= launch(3) + 2) & (time < launch(3) + 2.2)] = RAIL - second
+    figures, failures = run(time, wave)
+    assert figures["rail_droop_mv"] == pytest.approx(15.0)
+    assert any("drooped" in failure for failure in failures)
+
+
+def test_sag_from_a_lower_start_is_not_droop():
+    time, wave = clean_wave()
+    low = (time >= launch(1) - 1) & (time < launch(2) - 1)
+    wave["vwl"][low] -= 0.006
+    figures, failures = run(time, wave)
+    assert figures["rail_sag_mv"] == pytest.approx(14.0, abs=0.1)
+    assert figures["rail_droop_mv"] == pytest.approx(8.0, abs=0.1)
+    assert failures == []
 
 
 def test_garbled_file(tmp_path):

@@ -33,7 +33,55 @@ on VDDP behind the power switch, which PD opens.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written SPICE with
+junction areas and estimated wire loads, the kit's PSP models), from
+`signoff run signoff/bomreadguard.toml` on 2026-12-25. Nothing is extracted
+yet. "Worst" is the worst value over the corners and temperatures that the
+row names.
+
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| macro_rw bits read correctly (checkerboard and inverse, 512 bits) | at least 512 | 512 | typical | met |
+| macro_short bits read correctly (words 0 and 15, both polarities) | at least 64 | 64 | every corner | met |
+| read access time, critical column | at most 4.5 ns | 4.122 ns | slow, -40 C (4.108 ns at 85 C) | met |
+| read access time, stretch | at most 3.0 ns | 4.122 ns | slow, -40 C | missed, stretch row |
+| read static noise margin | at least 90 mV | 130.2 mV | fast | met |
+| read static noise margin, mean - 3 sigma, 50 samples | at least 30 mV | 180.3 mV | typical | met |
+| write margin | at least 100 mV | 176.0 mV | slow | met |
+| write margin, mean - 3 sigma, 50 samples | at least 20 mV | 284.4 mV | typical | met |
+| read Vmin | at most 0.90 V | 0.515 V | slow, -40 C | met |
+| read Vmin, stretch | at most 0.80 V | 0.515 V | slow, -40 C | met, stretch row |
+| smallest trim step | at least 15 mV | 22.2 mV | fs_hot | met |
+| largest trim step | at most 35 mV | 26.4 mV | slow | met |
+| power at 100 MHz, alternating reads and writes | at most 350 uW | 337.6 uW | typical | met |
+| standby leakage per bit | at most 2.0 nA | 1.731 nA | fast | met |
+| generator phase margin | at least 60 deg | 66.2 deg | fast | met |
+| generator start-up to within 5 mV | at most 1000 ns | 363.9 ns | slow | met |
+| model bitline differential against the extracted column | at most 15 % | | | not built |
+| sequencer bench failures, cycles checked, unknowns after reset | 0, 64, 0 | | | not built |
+| sequencer slack and route violations | 0 ns, 0 | | | not built |
+
+The project adds its own rows, in signoff/bomreadguard.toml.
+
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| macro_wakeup bits read correctly after the wake-up count | at least 32 | 32 | typical | met |
+| READY after the rail has settled within 5 mV | at least 0 ns | 408.8 ns | typical | met |
+| highest unselected wordline in column_read | at most 50 mV | 0.72 mV | slow | met |
+| A and D pin current in standby | at most 20 nA | 1.25 nA | fast | met |
+
+scripts/wave_review.py reads the macro_rw waveforms of the same run and
+checks one wordline at a time at the rail's level (largest error 1.9 mV,
+highest unselected wordline 13.7 mV), bitlines restored before each launch
+(0.1 mV below VDD at worst), SAE at least 1.12 ns after the wordline in
+every read, Q moving only in reads, and the rail's droop within a cycle
+(8.5 mV at worst, against the plan's 10 mV). When back-to-back accesses start
+after an idle period, the rail sags by up to 15.9 mV over the first ten
+cycles before the buffer catches up, and it is back within 1 mV from the
+fifteenth cycle on. doc/macro_rw_wave.png shows the last writes and the first
+reads.
+
+![macro_rw waveforms](doc/macro_rw_wave.png)
 
 ## 3. Pins
 
@@ -98,7 +146,18 @@ variant of the sequencer whose wake-up count is 4 clock periods (5 ns), so
 that they spend no time waiting for READY. macro_wakeup runs the product's top
 cell with its count of 512.
 
-BENCH_TABLE
+The table gives each whole-macro bench's size and cost on one ngspice thread,
+from the same run (analysis time as ngspice reports it, with up to eight
+runs in parallel).
+
+| bench | circuit | corners | timepoints | CPU time |
+|---|---|---|---|---|
+| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,900 | 24.2 min |
+| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,921 to 4,124 | 3.8 min each |
+| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,538 | 4.2 min |
+| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.7 min |
+| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 21,784 | 26.1 min |
+| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,520 and 4,262 | 8.4 and 4.7 min |
 
 ## 6. Use
 
@@ -118,7 +177,10 @@ make demo     # the whole macro writes and reads both patterns at typical, print
 `make sim BENCH=column_read CORNER=slow` runs one bench at one corner.
 `make test` is the test command that .ci/run calls.
 
-CI_TIME
+`make test` (pytest, the whole `signoff run`, and the waveform review) took
+31 minutes of wall time on this machine with 8 cores, of which macro_wakeup
+and macro_rw, run side by side, take about 26. The benches add up to about
+95 CPU minutes, so two cores need near 50 minutes.
 
 ## 7. Documents
 
