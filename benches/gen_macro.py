@@ -25,6 +25,7 @@ CS_SETUP = 0.625       # ns, CS rises after the edge before the launching one
 SAMPLE = 7.5           # ns after the launching edge, Q is read back
 PIN_OHMS = 100
 TSTEP = 0.01          # ns, the transient's print step, also the grid of linearize
+MAX_STEP = "50p"       # every whole-macro deck
 WORDS = 16
 BITS = 16
 
@@ -155,6 +156,14 @@ def pin(name, node, value):
     return f"v{name} {node}_src 0 {value}\nr{name} {node}_src {node} {PIN_OHMS}\n"
 
 
+def transient(stop):
+    """The transient at the whole-macro maximum step, with its cost in the log."""
+    return (f"tran {TSTEP}n {stop:.4f}n 0 {MAX_STEP}\n"
+            "let points = length(time)\n"
+            'echo "timepoints = $&points"\n'
+            "rusage time\n")
+
+
 RELTOL = """* The whole-macro decks relax reltol to ngspice's default of 1e-3, which
 * halves their CPU time. The access and cell benches keep 1e-4.
 .option reltol=1e-3
@@ -175,11 +184,7 @@ def function_deck(title, cycles, sequencer, include, wave=None, extra_control=""
 .save {" ".join(saves)} v(vdd) i(vsupply) i(vbias) v(ibias)
 {RELTOL}
 .control
-tran {TSTEP}n {stop:.4f}n 0 50p
-let points = length(time)
-echo "timepoints = $&points"
-rusage time
-"""
+{transient(stop)}"""
     if wave:
         text += f"wrdata {wave} {' '.join(PROBES)} v(q0) v(q15)\n"
     text += f"""
@@ -244,11 +249,7 @@ def leakage_deck():
 
 {RELTOL}
 .control
-tran {TSTEP}n {idle}n 0 50p
-let points = length(time)
-echo "timepoints = $&points"
-rusage time
-linearize
+{transient(idle)}linearize
 let last = length(time) - 1
 let kept = 0
 {chr(10).join(states)}
@@ -359,11 +360,7 @@ xtrim trim0 trim1 trim2 trim_pins
 .save {" ".join(probes)}
 
 .control
-tran {TSTEP}n {stop:.4f}n 0 50p
-let points = length(time)
-echo "timepoints = $&points"
-rusage time
-linearize {" ".join(probes)}
+{transient(stop)}linearize {" ".join(probes)}
 
 * access: launching clock edge to Q, rising then falling
 let clock_rise = {crossing("v(clk)", rise_a, rise_c, True)}
@@ -492,11 +489,7 @@ xtrim trim0 trim1 trim2 trim_pins
 .save {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 {RELTOL}
 .control
-tran {TSTEP}n {stop:.4f}n 0 50p
-let points = length(time)
-echo "timepoints = $&points"
-rusage time
-wrdata macro_wakeup_wave.txt {" ".join(probes)}
+{transient(stop)}wrdata macro_wakeup_wave.txt {" ".join(probes)}
 linearize {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 
 * READY: the wake-up count in time from the release of RST_N
