@@ -4,12 +4,23 @@
 CONFIG  ?= signoff/bomreadguard.toml
 BENCH   ?= macro_short
 CORNER  ?= typical
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build benches sim demo trim-record review plots test clean
+.PHONY: all venv build benches sim demo trim-record review plots test clean
 
 all: build
+
+# ---------------------------------------------------------------- python
+# CI's packages; `make plots` adds matplotlib
+PACKAGES := pytest numpy klayout
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # ---------------------------------------------------------------- logic views
 # The fast wake-up count (4) is set here for Icarus and in synth/sequencer.ys
