@@ -23,7 +23,12 @@ STEPS = 8              # clock periods a macro cycle
 SETUP = 2.5            # ns, A, D and WE change this long before their launching edge
 CS_SETUP = 0.625       # ns, CS rises after the edge before the launching one
 SAMPLE = 7.5           # ns after the launching edge, Q is read back
+CLK_HIGH_MIN = 0.60    # ns, datasheet range of the CLK high time
+CLK_HIGH_MAX = 0.65    # ns
 PIN_OHMS = 100
+# A storage node of the extracted column, inside bomreadguard_core. signoff
+# renames the probes of a drawn leaf only where the deck itself places it.
+STORAGE = "xcell{row}_q"
 TSTEP = 0.01          # ns, the transient's print step, also the grid of linearize
 MAX_STEP = "50p"       # every whole-macro deck
 WORDS = 16
@@ -56,13 +61,13 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def stimulus(cycles):
-    """Pin sources for a list of (write, word, data) cycles."""
+def stimulus(cycles, high=PERIOD / 2):
+    """Pin sources for a list of (write, word, data) cycles, CLK high for `high` ns."""
     starts = [launch_time(index) - SETUP for index in range(len(cycles))]
     last = launch_time(len(cycles) - 1)
     lines = []
     lines.append(f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4f}n {EDGE}n {EDGE}n "
-                 f"{PERIOD / 2 - EDGE:.4f}n {PERIOD}n)\nrclk clk_src clk 50\n")
+                 f"{high - EDGE:.4f}n {PERIOD}n)\nrclk clk_src clk 50\n")
     lines.append(pwl("rst", "rst_n", [(0, "0"), (RESET_RELEASE, "{vdd}")]))
     # CS is sampled at every idle edge, so it rises half a period before the
     # first launching edge; it then stays high through back-to-back cycles.
@@ -122,6 +127,8 @@ HEADER = """{title}
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include cells/periphery.spice
+.include cells/bomreadguard_core.spice
 .include {include}
 
 * ---------------------------------------------------------------- supply
@@ -156,16 +163,18 @@ def pin(name, node, value):
     return f"v{name} {node}_src 0 {value}\nr{name} {node}_src {node} {PIN_OHMS}\n"
 
 
-def transient(stop):
+def transient(stop, max_step=MAX_STEP):
     """The transient at the whole-macro maximum step, with its cost in the log."""
-    return (f"tran {TSTEP}n {stop:.4f}n 0 {MAX_STEP}\n"
+    return (f"tran {TSTEP}n {stop:.4f}n 0 {max_step}\n"
             "let points = length(time)\n"
             'echo "timepoints = $&points"\n'
             "rusage time\n")
 
 
-RELTOL = """* The whole-macro decks relax reltol to ngspice's default of 1e-3, which
-* halves their CPU time. The access and cell benches keep 1e-4.
+RELTOL = """* The whole-macro decks and the access bench relax reltol to ngspice's
+* default of 1e-3, which halves their CPU time. In two paired access runs at
+* slow it read the access 18 and 26 ps later and the split at SAE 15 mV
+* smaller than 1e-4 did. The cell and block benches keep 1e-4.
 .option reltol=1e-3
 """
 
@@ -235,17 +244,17 @@ def leakage_deck():
     for column in range(BITS):
         for row in range(WORDS):
             value = "{vdd}" if checkerboard(row, column) else "0"
-            text += f".ic v(xmacro.xcol{column}.xcell{row}.q)={value}\n"
+            text += f".ic v(xmacro.xcol{column}.{STORAGE.format(row=row)})={value}\n"
     span = f"[{grid(idle - window)},{grid(idle)}]"
     states = []
     for column in range(BITS):
         for row in range(WORDS):
             compare = "gt" if checkerboard(row, column) else "lt"
-            states.append(f"let kept = kept + (v(xmacro.xcol{column}.xcell{row}.q)[last] {compare} half)")
+            states.append(f"let kept = kept + (v(xmacro.xcol{column}.{STORAGE.format(row=row)})[last] {compare} half)")
     pin_sum = " + ".join(f"mean(i(v{name}){span})" for name in pins)
     text += f"""
 .save i(vsupply) i(vbias) {" ".join(f"i(v{name})" for name in pins)}
-+ {" ".join(f"v(xmacro.xcol{column}.xcell{row}.q)" for column in range(BITS) for row in range(WORDS))}
++ {" ".join(f"v(xmacro.xcol{column}.{STORAGE.format(row=row)})" for column in range(BITS) for row in range(WORDS))}
 
 {RELTOL}
 .control
@@ -282,20 +291,31 @@ cq         q   vss 10f
 """
 
 
-def crossing(vector, start, stop, rising):
-    """Grid index where a vector that crosses half once in [start, stop] does so."""
+def crossing(vector, start, stop, rising, level="half"):
+    """Grid index where a vector that crosses a level once in [start, stop] does so."""
     compare = "lt" if rising else "gt"
     # ngspice has no sum(), so the count is the mean over the window times its length
-    return f"({start} + mean({vector}[{start},{stop}] {compare} half) * {stop - start + 1})"
+    return f"({start} + mean({vector}[{start},{stop}] {compare} {level}) * {stop - start + 1})"
 
 
 def column_read_deck():
-    """Critical column read at the end of both the wordline and SAE, gate-level sequencer."""
+    """Critical column read at the end of both the wordline and SAE, gate-level sequencer.
+
+    The first read comes from an idle rail. Ten back-to-back accesses follow,
+    which bring the rail to the bottom of its sag, and the access is timed on
+    the two reads after them (Q rising, then falling). CLK is high for the
+    longest time that the datasheet allows, which places SAE latest.
+    """
     global TSTEP
     saved, TSTEP = TSTEP, 0.002
     word = WORDS - 1
-    cycles = [(1, word, [0] * BITS), (0, word, [0] * BITS), (1, word, [1] * BITS), (0, word, [1] * BITS),
-              (1, word, [0] * BITS), (0, word, [0] * BITS)]
+    zero, one = [0] * BITS, [1] * BITS
+    cycles = [(0, word, zero)]
+    for index in range(5):
+        data = one if index % 2 == 0 else zero
+        cycles += [(1, word, data), (0, word, data)]
+    cycles += [(1, word, zero), (0, word, zero)]
+    idle_read, rise_read, fall_read = 0, 10, 12
     stop = launch_time(len(cycles) - 1) + STEPS * PERIOD
     wordlines = " ".join(f"wl{row}" for row in range(WORDS))
     text = f"""column_read: access time of the critical column, gate-level sequencer
@@ -304,6 +324,7 @@ def column_read_deck():
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include cells/periphery.spice
 .include build/gl/sequencer_fastwake.spice
 {COLUMN_LOAD}
 * ---------------------------------------------------------------- supply
@@ -331,8 +352,19 @@ vbias ibias_src ibias 0
 xtrim trim0 trim1 trim2 trim_pins
 """
     text += pin("pd", "pd", "0")
+    text += """
+* ---------------------------------------------------------------- cell states
+* The first read comes before any write, so the cells start from the
+* operating point with one storage node set by .ic (without uic): word 15
+* holds 0 in every column, the other words alternate.
+"""
+    for row in range(WORDS):
+        value = "0" if row == word or row % 2 else "{vdd}"
+        text += f".ic v(xcritical.xcell{row}.q)={value}\n"
+    for column in range(BITS - 1):
+        text += f".ic v(xload{column}.xcell.q)=0\n"
     text += "\n* ---------------------------------------------------------------- stimulus\n"
-    stim = stimulus(cycles)
+    stim = stimulus(cycles, high=CLK_HIGH_MAX)
     # the slice has one data pin, d15, shared by the critical column and the loads
     keep = []
     for line in stim.splitlines(keepends=True):
@@ -340,15 +372,29 @@ xtrim trim0 trim1 trim2 trim_pins
             continue
         keep.append(line)
     text += "".join(keep)
-    rise_cycle, fall_cycle = 3, 5
-    probes = ["v(clk)", "v(q15)", "v(sae)", "v(xcritical.bl)", "v(xcritical.blb)"] + [f"v(wl{row})" for row in range(WORDS)]
+    rail = "v(xperiphery.vwl)"
+    probes = ["v(clk)", "v(q15)", "v(sae)", "v(xcritical.bl)", "v(xcritical.blb)", rail] + [f"v(wl{row})" for row in range(WORDS)]
     reads = [index for index, (write, _, _) in enumerate(cycles) if not write]
     first, last = grid(launch_time(reads[0])), grid(launch_time(reads[-1]) + STEPS * PERIOD) - 1
-    def edge(cycle):
-        return grid(launch_time(cycle) - 0.3), grid(launch_time(cycle) + 0.3), grid(launch_time(cycle) + SAMPLE)
-    rise_a, rise_c, rise_q = edge(rise_cycle)
-    fall_a, fall_c, fall_q = edge(fall_cycle)
-    sae_a, sae_b = grid(launch_time(rise_cycle) + 1.5), grid(launch_time(rise_cycle) + 4.0)
+
+    def window(cycle, begin, end):
+        return grid(launch_time(cycle) + begin), grid(launch_time(cycle) + end)
+
+    def sense_lines(cycle, name):
+        # SAE and the wordline's 50% point (half of the rail) in one read
+        # The wordline closes soon after SAE, so its window ends at SAE.
+        sae_a, sae_b = window(cycle, 1.5, 4.0)
+        wl_a, _ = window(cycle, 1.25, 0)
+        return (f"let sense = {crossing('v(sae)', sae_a, sae_b, True)}\n"
+                f"let opened = {wl_a} + mean(wordline[{wl_a},$&sense] lt 0) * (sense - {wl_a} + 1)\n"
+                f"let split_{name} = abs(v(xcritical.bl)[sense] - v(xcritical.blb)[sense]) * 1000\n"
+                f"let gap_{name} = (sense - opened) * {TSTEP}\n"
+                f"let rail_{name} = {rail}[sense]\n")
+
+    rise_a, rise_c = window(rise_read, -0.3, 0.3)
+    _, rise_q = window(rise_read, -0.3, SAMPLE)
+    fall_a, fall_c = window(fall_read, -0.3, 0.3)
+    _, fall_q = window(fall_read, -0.3, SAMPLE)
     unselected = "\n".join(f"let level = vecmax(v(wl{row})[{first},{last}])\nlet highest = highest + (level - highest) * (level gt highest)"
                             for row in range(WORDS - 1))
     checks_q = []
@@ -358,11 +404,11 @@ xtrim trim0 trim1 trim2 trim_pins
         checks_q.append(f"let bits = bits + (v(q15)[{at}] {compare} half)")
     text += f"""
 .save {" ".join(probes)}
-
+{RELTOL}
 .control
 {transient(stop)}linearize {" ".join(probes)}
 
-* access: launching clock edge to Q, rising then falling
+* access: launching clock edge to Q, rising then falling, at the bottom of the sag
 let clock_rise = {crossing("v(clk)", rise_a, rise_c, True)}
 let q_rise = {crossing("v(q15)", rise_a, rise_q, True)}
 let clock_fall = {crossing("v(clk)", fall_a, fall_c, True)}
@@ -374,10 +420,22 @@ echo "t_access_ns = $&access"
 echo "t_access_rise_ns = $&rise_ns"
 echo "t_access_fall_ns = $&fall_ns"
 
-* bitline split when SAE rises
-let sense = {crossing("v(sae)", sae_a, sae_b, True)}
-let split = (v(xcritical.bl)[sense] - v(xcritical.blb)[sense]) * 1000
+* bitline split and wordline-to-SAE time, idle rail against the sag
+let wordline = v(wl{word}) - 0.5 * {rail}
+{sense_lines(idle_read, "idle")}{sense_lines(rise_read, "rise")}{sense_lines(fall_read, "fall")}
+let gap = gap_rise + (gap_fall - gap_rise) * (gap_fall lt gap_rise)
+let split = split_rise + (split_fall - split_rise) * (split_fall lt split_rise)
+let ratio = split_fall / split_idle
+let sag_mv = (rail_idle - rail_fall) * 1000
+echo "t_wl_to_sae_ns = $&gap"
 echo "bl_split_mv = $&split"
+echo "bl_split_idle_mv = $&split_idle"
+echo "split_sag_ratio = $&ratio"
+echo "rail_sag_mv = $&sag_mv"
+let rail_low_mv = (rail_idle - vecmin({rail}[{first},{last}])) * 1000
+echo "rail at SAE $&rail_idle V idle, $&rail_rise V and $&rail_fall V after the back-to-back accesses"
+echo "gaps $&gap_idle ns idle, $&gap_rise ns and $&gap_fall ns after them"
+echo "rail_low_mv = $&rail_low_mv"
 
 * unselected wordlines during the reads
 let highest = 0
@@ -400,6 +458,7 @@ WAKE_PD_FALL = 5.0     # ns
 WAKE_RESET = 25.0      # ns, RST_N released 20 ns after PD falls (datasheet rule)
 WAKE_IGNORED_EDGE = 240  # clock edge of a write request made while READY is low
 WAKE_WORD = 3
+WAKE_MAX_STEP = "200p"  # the 0.6 us wait holds no switching but the clock pin
 
 
 def wakeup_deck():
@@ -427,6 +486,8 @@ def wakeup_deck():
 * still holds the pattern set by .ic when it is first read.
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include cells/periphery.spice
+.include cells/bomreadguard_core.spice
 .include benches/lib/sequencer_rtl.spice
 
 * ---------------------------------------------------------------- supply
@@ -470,7 +531,7 @@ xtrim trim0 trim1 trim2 trim_pins
     for column in range(BITS):
         for row in range(WORDS):
             value = "{vdd}" if checkerboard(row, column) else "0"
-            text += f".ic v(xmacro.xcol{column}.xcell{row}.q)={value}\n"
+            text += f".ic v(xmacro.xcol{column}.{STORAGE.format(row=row)})={value}\n"
     tally = []
     for index, (write, data, launch) in enumerate(cycles):
         if write:
@@ -489,7 +550,7 @@ xtrim trim0 trim1 trim2 trim_pins
 .save {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 {RELTOL}
 .control
-{transient(stop)}wrdata macro_wakeup_wave.txt {" ".join(probes)}
+{transient(stop, WAKE_MAX_STEP)}wrdata macro_wakeup_wave.txt {" ".join(probes)}
 linearize {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 
 * READY: the wake-up count in time from the release of RST_N

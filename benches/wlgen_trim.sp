@@ -6,6 +6,12 @@ wlgen_trim  wordline rail at every trim code
 .include benches/lib/trim.spice
 .include benches/blocks/wlgen_load.spice
 
+* The load's drivers and cells are fixtures of this bench, read from their
+* schematics, so the row holds on the generator alone.
+.include cells/wl_driver.spice
+.include cells/bitcell.spice
+.include cells/halfcell.spice
+
 * ---------------------------------------------------------------- supply and pins
 vdd    vdd    0  {vdd}
 xbias  ibias  bias_source

@@ -16,7 +16,7 @@ xgen    ibias trim0 trim1 trim2 pd vwl vdd vss wl_generator
 xbuf_latch latch  seq_latch  vddp vss sg13g2_buf_4
 xbuf_pre   pre_n  seq_pre_n  vddp vss sg13g2_buf_4
 xbuf_wlen  wlen_n seq_wlen_n vddp vss sg13g2_buf_2
-xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_8
+xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_4
 xbuf_wden  wden   seq_wden   vddp vss sg13g2_buf_4
 
 * phase line wires: 16 columns of 2.5 um plus 20 um of routing, 0.2 fF/um

@@ -16,7 +16,11 @@ The table below lists each fault that a failing case showed, its severity,
 the fix taken into the design, and the test or run that covers it now. A
 finding whose covering part is not built yet is marked open, with its reason.
 Findings R1 to R10 come from the first review of the plan, S1 from a second
-reading of the plan and the specification.
+reading of the plan and the specification, R11 to R17 from the review of the
+first cut (its netlists, the macro_rw and column_read waveforms at slow and
+-40 C, and decks of the review's own for RSNM, standby leakage and phase
+margin), and T1 to T3 from a review of the sense timing change below, made
+from the plan, the specification and the change alone before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +142,95 @@ reading of the plan and the specification.
      - macro_leakage holds A and D high and adds their pin current to the
        figure (standby_leakage), and the project row standby_pin_current
        holds that pin current alone to 20 nA at fast.
+   * - R11
+     - Slow, -40 C: the bitlines split by 816 mV before SAE, which came about
+       0.9 ns after a 51 mV split 0.1 ns after the wordline, while access had
+       8 % of margin before extraction.
+     - costs margin
+     - SAE is set by a flop clocked once a cycle at the falling CLK edge in
+       step 1, and the read wordline closes as that flop sets.
+     - column_read on the extracted column at slow, -40 and 85 C
+       (read_access), and the project rows sense_split_mismatch and
+       sense_after_wordline.
+   * - R12
+     - A falling-edge SAE flop or latch on the 800 MHz clock costs 25 to 30 uW
+       at 100 MHz back to back, where 12 uW are left under 350 uW.
+     - loses a row (power)
+     - The sense flop's clock is one kit NOR3 of CLK, the inverted counter bit
+       s2 (Q_N of its own flop) and s1, high only in the low half of step 1.
+       The SAE buffer went from buf_8 to buf_4.
+     - macro_power with the gate-level sequencer (power).
+   * - R13
+     - trim_select_swapped patched only the generator's schematic, so with
+       the generator's layout keyed, wlgen_trim would simulate the unchanged
+       layout and the fault would no longer be caught.
+     - blocks the landing
+     - The patch crosses the TRIM1 gates in the schematic and in
+       layout/wl_generator.py alike, and the fault rebuilds the layout, so LVS
+       still matches and the trim step moves.
+     - The faults check of signoff/bomreadguard.toml with both layouts keyed.
+   * - R14
+     - The wake-up run at every corner, model_bitline with column_read's
+       stimulus and mismatch at five corners would take CI to about 260
+       CPU-minutes, over two hours on a 2-core machine.
+     - blocks CI on two cores
+     - The 512-count wake-up stays at typical in CI, with a 200 ps maximum
+       step through its idle wait, and `make wakeup-corners` records the
+       other corners. column_read relaxes reltol to 1e-3.
+     - The README's CPU table and CI's wall time, doc/wakeup_corners.rst.
+   * - R15
+     - Slow, code 3: a cell 3 sigma weak in threshold carries about half the
+       read current, under 50 mV of split 0.15 ns after the wordline against
+       75 mV of six offset sigmas, and no bench read a cell under mismatch.
+     - costs margin
+     - SAE is placed by the spread of the split from all mismatch (cell,
+       sense amplifier, precharge, generator) in one read.
+     - column_split with 50 fixed-seed samples at slow (project row
+       sense_split_mismatch, mean minus three sigma at least 80 mV).
+   * - R16
+     - With the distribution python3 (3.13, which refuses pip installs) first
+       on PATH, .ci/run stopped at its first install.
+     - blocks CI on a fresh machine
+     - .ci/run installs python3-venv where it is missing and makes a virtual
+       environment under build/, which the Makefile and the benches use.
+     - .ci/run on a clean clone with an empty HOME, with either Python first
+       on PATH.
+   * - R17
+     - After idle, back-to-back accesses sagged VWL by up to 15.9 mV over ten
+       cycles in macro_rw, and the timed read came early in that sag.
+     - costs margin
+     - column_read reads once from an idle rail, runs ten back-to-back
+       accesses and times its two measured reads after them. It prints the
+       split's ratio to the idle read and the rail's lowest point.
+     - column_read (read_access, project row split_sag_ratio).
+   * - T1
+     - The sense flop launches SAE and the read's WLEN_N from the falling
+       edge, so an output delay taken from the rising edge leaves them 0.625
+       ns. At the slow Liberty corner with a 5 % derate that is -0.08 to
+       -0.10 ns for WLEN_N with no output delay at all.
+     - loses a row (logic slack)
+     - The sequencer's flow constrains both outputs from the falling edge that
+       launches them, with the reason written beside the exception, because
+       their relation to the wordline is held in SPICE.
+     - The sequencer's flow (logic_slack), which is not built yet and stands
+       in signoff/pending.
+   * - T2
+     - SAE and the sense clock depend on how long CLK is high. A 45/55 clock
+       puts SAE 62 ps earlier, cutting the split at slow by about 29 %, and no
+       rule limited it.
+     - costs margin
+     - The datasheet limits the CLK high time to 0.60 to 0.65 ns. column_read
+       runs at 0.65 ns, where SAE is latest, and must show a wordline-to-SAE
+       time 0.05 ns longer than the single-read bench uses.
+     - Project rows sense_after_wordline (column_read) and sense_split_gap
+       (column_split).
+   * - T3
+     - The single-read bench starts from an idle rail, but the timed read sits
+       at the bottom of the sag. A half-cell DC run gave 7 to 9 % less read
+       current there, enough to take 80 mV of mean minus three sigma under
+       75 mV.
+     - costs margin
+     - The split limit is 75 mV divided by the lowest split ratio that
+       column_read may show (0.94), so 80 mV.
+     - Project rows split_sag_ratio (column_read) and sense_split_mismatch
+       (column_split).

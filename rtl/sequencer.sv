@@ -30,6 +30,46 @@ module clock_and (
     assign X = A & B;
 endmodule
 
+// ---------------------------------------------------------------- clock NOR
+// Retyped to the kit's sg13g2_nor3_1, so that the sense clock is one gate
+// on the clock pin and two counter outputs, with nothing between.
+module clock_nor3 (
+    input  logic A,
+    input  logic B,
+    input  logic C,
+    output logic Y
+);
+    assign Y = ~(A | B | C);
+endmodule
+
+// ---------------------------------------------------------------- phase NAND
+// Retyped to the kit's sg13g2_nand2_1, so that the counter bit that opens
+// the wordline passes one gate only.
+module phase_nand (
+    input  logic A,
+    input  logic B,
+    output logic Y
+);
+    assign Y = ~(A & B);
+endmodule
+
+// ---------------------------------------------------------------- step flop
+// Retyped to the kit's sg13g2_dfrbp_1, whose Q_N gives the inverted counter
+// bit with no inverter after it.
+module step_flop (
+    input  logic CLK,
+    input  logic D,
+    input  logic RESET_B,
+    output logic Q,
+    output logic Q_N
+);
+    always_ff @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) Q <= 1'b0;
+        else          Q <= D;
+
+    assign Q_N = ~Q;
+endmodule
+
 // ---------------------------------------------------------------- sequencer
 module sequencer #(
     parameter int WAKE_CYCLES = 512
@@ -55,6 +95,7 @@ module sequencer #(
     logic [WAKE_WIDTH-1:0] wake_count;
     logic       idle, launch, running;
     logic       step_clk, wake_clk;
+    logic       step2_n, sense_clk, sense, wordline_allowed;
 
     assign reset_n = rst_n & ~pd;
 
@@ -69,8 +110,10 @@ module sequencer #(
     clock_gate step_gate (.CLK(clk), .GATE(running), .GCLK(step_clk));
 
     always_ff @(posedge step_clk or negedge reset_n)
-        if (!reset_n) step <= 4'b0000;
-        else          step <= {~step[0], step[3:1]};
+        if (!reset_n) {step[3], step[1:0]} <= 3'b000;
+        else          {step[3], step[1:0]} <= {~step[0], step[2:1]};
+
+    step_flop step2 (.CLK(step_clk), .D(step[3]), .RESET_B(reset_n), .Q(step[2]), .Q_N(step2_n));
 
     // Request flag
     // CS is held in the counter itself, so only WE needs storing. A latch
@@ -97,13 +140,29 @@ module sequencer #(
             if (wake_count == WAKE_LAST) ready <= 1'b1;
         end
 
+    // Sense enable
+    // The sense clock is high only in the low half of step 1, so the flop
+    // clocks once a cycle, at the falling clock edge 0.625 ns into step 1,
+    // and SAE fires half a step earlier than a rising edge allows. The
+    // counter bits move only while the clock is high, so the gate cannot
+    // glitch. The flop captures only in reads and is cleared from step 4 on.
+    clock_nor3 sense_gate (.A(clk), .B(step2_n), .C(step[1]), .Y(sense_clk));
+
+    always_ff @(posedge sense_clk or negedge step[3])
+        if (!step[3]) sense <= 1'b0;
+        else          sense <= ~write;
+
     // Phase decode
     // Each phase is one gate on two counter bits, of which only one moves per
     // step, so no phase can glitch. The write flag only changes while s2 is
-    // low, where every term that uses it is already low.
+    // low, where every term that uses it is already low. The wordline opens
+    // as s2 rises through a single NAND, whose other input is settled a step
+    // before. A read closes it as the sense flop sets, inside step 1.
+    assign wordline_allowed = write ? ~step[0] : ~(step[1] | sense);
+    phase_nand wordline_gate (.A(step[2]), .B(wordline_allowed), .Y(wlen_n));
+
     assign pre_n  = step[3] | step[2];
     assign latch  = ~(step[3] | step[2]);
-    assign wlen_n = ~(step[2] & (write ? ~step[0] : ~step[1]));
-    assign sae    = step[3] & step[1] & ~write;
+    assign sae    = sense;
     assign wden   = step[3] & step[2] & write;
 endmodule

@@ -4,6 +4,8 @@ column_rw  write and read both values in one column
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include cells/wl_generator.spice
+.include cells/wl_driver.spice
 
 * ---------------------------------------------------------------- supplies
 vsupply   vdd      0 {vdd}
