@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all venv build benches sim demo trim-record review plots test clean
+.PHONY: all venv build layout benches sim demo trim-record crossings wakeup-corners review plots test clean
 
 all: build
 
@@ -28,7 +28,7 @@ $(VENV)/bin/python:
 VIEWS := build/sequencer_cosim.vvp build/sequencer_fastwake_cosim.vvp \
          build/gl/sequencer.spice build/gl/sequencer_fastwake.spice
 
-build: $(VIEWS)
+build: $(VIEWS) layout
 
 build/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build
@@ -48,6 +48,18 @@ build/gl/sequencer.v build/gl/sequencer_fastwake.v &: rtl/sequencer.sv synth/seq
 build/gl/%.spice: build/gl/%.v scripts/gl2spice.py
 	$(PYTHON) scripts/gl2spice.py $< $@
 
+# ---------------------------------------------------------------- layout
+# Each drawn leaf is placed by its own KLayout script from the kit's PCells.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $<
+	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
 # ---------------------------------------------------------------- benches
 # The whole-macro decks are typed out by their generator and committed.
 benches:
@@ -66,6 +78,26 @@ trim-record: build
 	signoff sim $(CONFIG) trim_search --corner typical
 	cp build/signoff/bomreadguard.sim.trim_search/spec/trim_search/typical/trim_record.rst doc/trim_record.rst
 
+# ---------------------------------------------------------------- records outside CI
+# Each run prints every figure, failures too, into build/records/, and the
+# committed records in doc/ quote them with the run's date.
+JOBS      ?= 4
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
+BLOCK_BENCHES := cell_rsnm cell_wm cell_vmin wlgen_trim wlgen_loop wlgen_startup column_rw column_split \
+                 sense_resolve decoder_wordline power_switch_droop logic_phases macro_short
+
+crossings: build
+	@mkdir -p build/records
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(JOBS) --out build/signoff/crossings > build/records/crossings.log 2>&1; \
+	  status=$$?; cat build/records/crossings.log; exit $$status
+
+wakeup-corners: build
+	@mkdir -p build/records
+	signoff sim $(CONFIG) macro_wakeup --corner slow,fast,sf_cold,fs_hot \
+	  -j $(JOBS) --out build/signoff/wakeup_corners > build/records/wakeup_corners.log 2>&1; \
+	  status=$$?; cat build/records/wakeup_corners.log; exit $$status
+
 # ---------------------------------------------------------------- waveforms
 # The review reads the macro_rw probes of the last whole run; `make plots`
 # also draws them into doc/ (schematic, typical).
@@ -79,6 +111,7 @@ plots:
 
 test: build
 	$(PYTHON) -m pytest -q model tests
+	$(PYTHON) scripts/ihp_rules.py $(LAYOUTS)
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

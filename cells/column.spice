@@ -27,29 +27,4 @@ xprecharge bl blb pre_n vdd precharge
 xsense     bl blb sae q vddp vss sense_amp
 xwrite     d latch wden bl blb vddp vdd vss write_driver
 
-* ---------------------------------------------------------------- wire loads
-* Bitlines run 16 cells of 1.2 um and 15 um of periphery on Metal2, and each
-* wordline and phase line crosses one 2.5 um column pitch, all at 0.2 fF/um.
-cw_bl    bl    vss 6.8f
-cw_blb   blb   vss 6.8f
-cw_pre_n pre_n vss 0.5f
-cw_sae   sae   vss 0.5f
-cw_wden  wden  vss 0.5f
-cw_latch latch vss 0.5f
-cw_wl0  wl0   vss 0.5f
-cw_wl1  wl1   vss 0.5f
-cw_wl2  wl2   vss 0.5f
-cw_wl3  wl3   vss 0.5f
-cw_wl4  wl4   vss 0.5f
-cw_wl5  wl5   vss 0.5f
-cw_wl6  wl6   vss 0.5f
-cw_wl7  wl7   vss 0.5f
-cw_wl8  wl8   vss 0.5f
-cw_wl9  wl9   vss 0.5f
-cw_wl10 wl10  vss 0.5f
-cw_wl11 wl11  vss 0.5f
-cw_wl12 wl12  vss 0.5f
-cw_wl13 wl13  vss 0.5f
-cw_wl14 wl14  vss 0.5f
-cw_wl15 wl15  vss 0.5f
 .ends column

@@ -10,14 +10,16 @@ xpdb_p  pdx   pdb   vdd  vdd  sg13_lv_pmos w=1.0u l=0.5u  as=0.340p ad=0.340p ps
 xpdb_n  pdx   pdb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum, off in standby
 
 * ---------------------------------------------------------------- bias input and mirror
+* The mirror's 27 unit fingers stand apart in one interdigitated row, so
+* each carries the junctions of a lone 1u/1u device.
 xbsw_n  ibias pdb   bias vss  sg13_lv_nmos w=2u l=0.13u   as=0.680p ad=0.680p ps=4.68u pd=4.68u   ; series switch, carries IBIAS at 0.9 V
 xbsw_p  ibias pdx   bias vdd  sg13_lv_pmos w=1u l=0.2u    as=0.340p ad=0.340p ps=2.68u pd=2.68u   ; series switch, L=0.2 for leakage
 xbclamp bias  pdx   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; grounds the mirror gates
 
-xbdiode bias  bias  vss  vss  sg13_lv_nmos w=10u l=1u ng=10 as=2.200p ad=1.900p ps=16.4u pd=13.8u  ; 10 unit fingers of 1u/1u at 1 uA
-xrsink  vrep  bias  vss  vss  sg13_lv_nmos w=9u  l=1u ng=9  as=1.860p ad=1.860p ps=13.7u pd=13.7u  ; 9 units, holds the static budget at fast
+xbdiode bias  bias  vss  vss  sg13_lv_nmos w=10u l=1u ng=10 as=3.400p ad=3.400p ps=26.8u pd=26.8u  ; 10 unit fingers of 1u/1u at 1 uA
+xrsink  vrep  bias  vss  vss  sg13_lv_nmos w=9u  l=1u ng=9  as=3.060p ad=3.060p ps=24.1u pd=24.1u  ; 9 units, holds the static budget at fast
 xtail   tail  bias  vss  vss  sg13_lv_nmos w=1u  l=1u ng=1  as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; 1 unit
-xosink  vwl   bias  vss  vss  sg13_lv_nmos w=7u  l=1u ng=7  as=1.480p ad=1.480p ps=11.0u pd=11.0u  ; 7 units, near 10 uA at the rail
+xosink  vwl   bias  vss  vss  sg13_lv_nmos w=7u  l=1u ng=7  as=2.380p ad=2.380p ps=18.8u pd=18.8u  ; 7 units, near 10 uA at the rail
 
 * ---------------------------------------------------------------- replica
 * The headers cut the replica and ladder from VDD in standby. Without them
@@ -105,8 +107,10 @@ xs6b_n  s11  trim2  tap vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=
 xs6b_p  s11  trim2b tap vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.76u pd=0.76u
 
 * ---------------------------------------------------------------- buffer, first stage
-xm1     o1   tap  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.680p ad=0.380p ps=5.36u pd=2.76u  ; short L keeps VGS up at the top of the range
-xm2     mir  vwl  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.680p ad=0.380p ps=5.36u pd=2.76u
+* The pair is drawn A B B A in one cell: xm1 drains on the outer stripes,
+* xm2 on the middle one, and the tail stripes shared between them.
+xm1     o1   tap  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.380p ad=0.680p ps=2.76u pd=5.36u  ; short L keeps VGS up at the top of the range
+xm2     mir  vwl  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.380p ad=0.380p ps=2.76u pd=2.76u
 xm3     mir  mir  vdd  vdd  sg13_lv_pmos w=2u l=0.5u        as=0.680p ad=0.680p ps=4.68u pd=4.68u  ; current density of xmout
 xm4     o1   mir  vdd  vdd  sg13_lv_pmos w=2u l=0.5u        as=0.680p ad=0.680p ps=4.68u pd=4.68u
 
@@ -131,11 +135,4 @@ xres2   vwl  vss  cap_cmim w=24u l=24u
 xres3   vwl  vss  cap_cmim w=24u l=24u
 xres4   vwl  vss  cap_cmim w=24u l=24u
 xres5   vwl  vss  cap_cmim w=24u l=24u
-
-* ---------------------------------------------------------------- wire loads
-cw_vwl  vwl  vss  10f    ; 50 um x 0.2 fF/um to the driver rail
-cw_tap  tap  vss  4f     ; 20 um x 0.2 fF/um
-cw_o1   o1   vss  3f     ; 15 um x 0.2 fF/um
-cw_vrep vrep vss  8f     ; 40 um x 0.2 fF/um along the ladder
-cw_bias bias vss  12f    ; 60 um x 0.2 fF/um to the mirror
 .ends wl_generator
