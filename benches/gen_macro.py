@@ -422,7 +422,11 @@ echo "t_access_fall_ns = $&fall_ns"
 
 * bitline split and wordline-to-SAE time, idle rail against the sag
 let wordline = v(wl{word}) - 0.5 * {rail}
-{sense_lines(idle_read, "idle")}{sense_lines(rise_read, "rise")}{sense_lines(fall_read, "fall")}
+{sense_lines(idle_read, "idle")}{sense_lines(rise_read, "rise")}let path_wl = (opened - clock_rise) * {TSTEP}
+let path_fall = ({crossing("v(clk)", *window(rise_read, 1.5, 2.2), False)} - clock_rise) * {TSTEP}
+let path_sae = (sense - clock_rise) * {TSTEP}
+echo "path from the launching edge: wordline 50% at $&path_wl ns, CLK falls in step 1 at $&path_fall ns, SAE 50% at $&path_sae ns, Q 50% at $&rise_ns ns"
+{sense_lines(fall_read, "fall")}
 let gap = gap_rise + (gap_fall - gap_rise) * (gap_fall lt gap_rise)
 let split = split_rise + (split_fall - split_rise) * (split_fall lt split_rise)
 let ratio = split_fall / split_idle

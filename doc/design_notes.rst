@@ -6,7 +6,7 @@
 bomreadguard design notes
 ============================
 
-Each note records one failure met while the first cut was built, with its
+Each note records one failure met while the macro was built, with its
 cause and the fix taken. Figures are from the schematic with the kit's
 models.
 
@@ -200,3 +200,68 @@ models.
    operating point there at all. A 1 TOhm shunt from every node to ground
    (rshunt=1e12 in the configuration's options) brought the factorisation
    back to 4 s with the same results.
+
+5. Read timing
+==============
+
+5.1 SAE before the wordline
+   The first build of the earlier SAE (SAE from the low half of step 1)
+   read wrong data at slow: SAE rose 8 ps before the wordline's 50% point.
+   Yosys had built WLEN_N from two o21ai levels, so the wordline came
+   1.425 ns after the step 1 edge instead of about 1.16 ns. WLEN_N is now a
+   retyped NAND2 of step 2 and the wordline's permission (``phase_nand`` in
+   rtl/sequencer.sv, kept by synth/sequencer.ys), and the wordline comes
+   1.162 ns after the edge.
+
+5.2 Split under mismatch short with a fast SAE buffer
+   With SAE driven by buf_8, the single-read bench under mismatch gave a
+   split at SAE of mean minus three sigma 67 mV against the 80 mV that the
+   sense offset needs (six sigma of 12.5 mV, divided by the 0.94 sag
+   ratio). buf_4 moves SAE about 0.1 ns later; the same 50-sample run then
+   gave 135 mV. The access time stays under 3.6 ns at slow.
+
+5.3 Rail sag hidden from the timed read
+   column_read first timed its read right after idle, so the 15.9 mV sag of
+   the rail after ten back-to-back accesses (note 2.9) never reached a
+   measured read. The bench now times the read of cycle 10, at the bottom of
+   the sag, and prints the ratio of its split to the idle read's split
+   (split_sag_ratio, at least 0.94 at slow at both temperature ends). The
+   sag itself is kept, not removed.
+
+5.4 Whole-macro wake-up time
+   macro_wakeup took 1,750 s of CPU at a 50 ps maximum step. Its long
+   wake-up count has no edges faster than the clock, so its maximum step is
+   200 ps; the figures stayed the same and the run took 1,168 s (13,868
+   against 21,784 timepoints).
+
+6. Layout
+=========
+
+6.1 Placement by two integers
+   KLayout reads ``DTrans(3, 4)`` with two integers as a rotation and mirror
+   code (it prints ``m135 0,0``), not as a displacement, so a cell placed
+   that way lands at the origin, turned. Both scripts place every instance
+   through ``DTrans(DVector(x, y))``.
+
+6.2 Minimum rules met one by one
+   DRC on the first drawings found M1.b (Metal1 space 0.18 um), pSD.b and a
+   pSD notch between pull-ups, M2.d, M3.d and M4.d (minimum area of a lone
+   via landing), Gat.d and Cnt.b at the device contacts, NBL.b, and
+   coordinates off the 5 nm grid. The scripts place every shape on the
+   grid, pad lone landings to the minimum area, keep the contacts at a
+   0.2 um pitch inside the devices and stagger the pull-ups so that their
+   pSD meets without a notch. The substrate tie grew to the kit's minimum
+   ptap size.
+
+6.3 Estimated wire loads in LVS
+   The column's and the generator's schematics carried estimated wire loads
+   as ideal capacitors (cw_*), which LVS refuses as elements with no device
+   in the layout. The drawn leaves lost them, and their wiring now comes
+   from the capacitance-only extraction (91.8 fF in the column, 529.7 fF in
+   the generator).
+
+6.4 Wide lines the kit's deck does not see
+   The project's rule script (scripts/ihp_rules.py) checks the wide-metal
+   spacing of the kit's rules. Its test case of two wide lines facing each
+   other over a long run is flagged by the script and passes the kit's
+   deck, so the script is stricter there. Neither layout has such a pair.
