@@ -148,6 +148,43 @@ models.
    420 ps at slow) and the PRE_N buffer from buf_8 to buf_4. The same run
    then read 336 uW.
 
+3.9 VDDP droop over its budget again
+   ``make crossings`` read 66.0 mV of VDDP droop in power_switch_droop at
+   1.32 V against the plan's 50 mV, and the bench read 66.0 mV at fast and
+   56.0 mV at typical. The 35 mV of note 3.1 was read before the sense
+   amplifier changed (note 3.8) and was not read again, and the bench
+   still drove SAE through buf_8 where the core has buf_4. With buf_4 the
+   bench read 63.2 mV at fast; 12 pF of decoupling gave 48.3 mV, and 14 pF
+   (1,120 um2) gives 43.8 mV at fast and 35.6 mV at typical.
+
+3.10 Power over its limit after the read timing change
+   With the sense flop of note 5.1 and the extracted column, macro_power
+   read 353.9 uW at typical against 350 uW. Ammeters on each block's
+   supply gave 154 uW in the sequencer, 61 uW in the columns' VDDP, 42 uW
+   in their VDD, 55 uW in the five phase buffers, 31 uW in the generator
+   and 7 uW in the decoder. The sequencer alone, with one ammeter a cell,
+   gave 39 uW in the kit clock gate in front of the counter and 22 to 24 uW
+   in each of the four counter flops. A single flop with a steady input
+   draws 15.6 uW at 800 MHz.
+
+   First, a three-bit Gray counter (one flop fewer, every phase a function
+   in which each bit appears once) read 154 uW against 158 uW for the
+   sequencer alone: the bit that moves four times a cycle drives more
+   gates, and the sense flop clocked twice. It was not kept.
+
+   Second, the clock gate was removed. At idle (0000) every counter bit but
+   s3 already shifts in a zero, so s3's input takes the run condition and
+   the flops take CLK directly. The sequencer alone read 110 uW in
+   back-to-back cycles, and macro_power 315.7 uW. The counter now moves at
+   the clock edge itself, about one gate earlier, so the wordline opens
+   earlier while SAE stays on the falling clock edge: column_read at slow,
+   -40 C put the wordline's 50% point at 2.186 ns from the launching edge
+   (2.418 ns before), SAE at 2.754 ns and Q at 3.556 ns. The price is at idle with CLK running: 62.9 uW
+   against 15.4 uW with the gate, which stopping CLK or raising PD removes.
+   CLK now drives five flop clock pins, a NOR3 and an AND2, about 17 fF
+   against 10 fF before; the clock's driver supplies that charge, and it
+   is not in the power figure (about 19 uW at 800 MHz).
+
 4. Benches and model
 ====================
 

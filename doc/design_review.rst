@@ -158,7 +158,11 @@ from the plan, the specification and the change alone before it was built.
      - loses a row (power)
      - The sense flop's clock is one kit NOR3 of CLK, the inverted counter bit
        s2 (Q_N of its own flop) and s1, high only in the low half of step 1.
-       The SAE buffer went from buf_8 to buf_4.
+       The SAE buffer went from buf_8 to buf_4. The sense path and the
+       extracted column still took the figure to 353.9 uW, so the counter's
+       clock gate was removed (note 3.10 of doc/design_notes.rst): the
+       counter holds at idle through s3's input, which costs about 47 uW
+       more at idle with CLK running.
      - macro_power with the gate-level sequencer (power).
    * - R13
      - trim_select_swapped patched only the generator's schematic, so with

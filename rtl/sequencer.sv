@@ -1,23 +1,7 @@
 // ------------------------------------------------------------------------
-// sequencer.sv  macro cycle phases from a gated Johnson counter
+// sequencer.sv  macro cycle phases from a Johnson counter
 // ------------------------------------------------------------------------
 `timescale 1ps / 1ps
-
-// ---------------------------------------------------------------- clock gate
-// The ports carry the names of the kit's sg13g2_lgcp_1, so synthesis can
-// retype each instance to that cell without a mapping file.
-module clock_gate (
-    input  logic CLK,
-    input  logic GATE,
-    output logic GCLK
-);
-    logic gate_latched;
-
-    always_latch
-        if (!CLK) gate_latched <= GATE;
-
-    assign GCLK = CLK & gate_latched;
-endmodule
 
 // ---------------------------------------------------------------- clock AND
 // Retyped to the kit's sg13g2_and2_1 in the same way. Its NAND input stage
@@ -94,7 +78,7 @@ module sequencer #(
     logic       write;
     logic [WAKE_WIDTH-1:0] wake_count;
     logic       idle, launch, running;
-    logic       step_clk, wake_clk;
+    logic       wake_clk;
     logic       step2_n, sense_clk, sense, wordline_allowed;
 
     assign reset_n = rst_n & ~pd;
@@ -107,13 +91,18 @@ module sequencer #(
     assign running = ~idle | launch;
 
     // Johnson counter
-    clock_gate step_gate (.CLK(clk), .GATE(running), .GCLK(step_clk));
-
-    always_ff @(posedge step_clk or negedge reset_n)
+    // The counter's flops take CLK directly. At idle (0000) every bit but s3
+    // already shifts in a zero, so only s3's input takes the run condition,
+    // and the counter holds at idle with no clock gate. A kit clock gate in
+    // front of the flops cost 39 uW of its own at 800 MHz in back-to-back
+    // cycles, since its latch and output stage switch at every edge. At
+    // idle with CLK running the four flops draw their clock power instead,
+    // which stopping CLK or raising PD removes.
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) {step[3], step[1:0]} <= 3'b000;
-        else          {step[3], step[1:0]} <= {~step[0], step[2:1]};
+        else          {step[3], step[1:0]} <= {~step[0] & running, step[2:1]};
 
-    step_flop step2 (.CLK(step_clk), .D(step[3]), .RESET_B(reset_n), .Q(step[2]), .Q_N(step2_n));
+    step_flop step2 (.CLK(clk), .D(step[3]), .RESET_B(reset_n), .Q(step[2]), .Q_N(step2_n));
 
     // Request flag
     // CS is held in the counter itself, so only WE needs storing. A latch

@@ -23,7 +23,7 @@ rdom vddp 0 7.06k
 * so every Q toggles in the measured read one macro cycle later, at 11 ns.
 vsae sae_src 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 11n 0 11.05n {vdd} 13.5n {vdd} 13.55n 0)
 rsae sae_src sae_in 100
-xbuf_sae sae sae_in vddp 0 sg13g2_buf_8
+xbuf_sae sae sae_in vddp 0 sg13g2_buf_4
 cw_sae sae 0 12f
 
 * ---------------------------------------------------------------- sense amplifiers
