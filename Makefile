@@ -80,7 +80,8 @@ trim-record: build
 
 # ---------------------------------------------------------------- records outside CI
 # Each run prints every figure, failures too, into build/records/, and the
-# committed records in doc/ quote them with the run's date.
+# committed records in doc/ quote them with the run's date. The crossing
+# tables of doc/crossings.rst are rewritten from the run's logs.
 JOBS      ?= 4
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 BLOCK_BENCHES := cell_rsnm cell_wm cell_vmin wlgen_trim wlgen_loop wlgen_startup column_rw column_split \
@@ -90,7 +91,8 @@ crossings: build
 	@mkdir -p build/records
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out build/signoff/crossings > build/records/crossings.log 2>&1; \
-	  status=$$?; cat build/records/crossings.log; exit $$status
+	  status=$$?; cat build/records/crossings.log; \
+	  $(PYTHON) scripts/crossings_record.py || exit 1; exit $$status
 
 wakeup-corners: build
 	@mkdir -p build/records
@@ -100,14 +102,16 @@ wakeup-corners: build
 
 # ---------------------------------------------------------------- waveforms
 # The review reads the macro_rw probes of the last whole run; `make plots`
-# also draws them into doc/ (schematic, typical).
+# also draws them into doc/ (typical), with both layouts.
 RW_WAVE := build/signoff/bomreadguard/spec/macro_rw/typical/macro_rw_wave.txt
 
 review:
 	$(PYTHON) scripts/wave_review.py $(RW_WAVE)
 
-plots:
+plots: layout
 	$(PYTHON) scripts/wave_review.py $(RW_WAVE) --plot doc/macro_rw_wave.png
+	$(PYTHON) scripts/plot_layout.py build/gds/column.gds doc/column_layout.png --title "critical column" --width 320
+	$(PYTHON) scripts/plot_layout.py build/gds/wl_generator.gds doc/wl_generator_layout.png --title "wordline rail generator" --width 900
 
 test: build
 	$(PYTHON) -m pytest -q model tests

@@ -121,18 +121,21 @@ xoff    o1   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p p
 * The Miller capacitor is lifted off the rail in standby and its lower plate
 * held at VDD. It then wakes with almost no charge to move, instead of the
 * full supply that the tail current would have to slew.
-xcc     o1   cc   cap_cmim w=22u l=22u
+xcc     o1   cc   cap_cmim w=24u l=28u                                                          ; 672 um2, 65 degrees at fast with the 4608 um2 reservoir
 xccsw   cc   pdx  vwl  vdd  sg13_lv_pmos w=1u l=0.2u       as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; also the nulling resistor
 xccpre  cc   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xwclamp vwl  pdx  vss  vss  sg13_lv_nmos w=1u l=0.13u      as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; rail to VSS in standby
 
 * ---------------------------------------------------------------- reservoir
-* 2880 um2, 3.9 pF at the low cap corner. The fast corner sets the size,
-* because the rail is highest there and the driver adds its own charge to
-* the 30 fF row, so 3 pF would droop more than 10 mV.
+* 4608 um2, 6.2 pF at the low cap corner. The drawn column puts about 50 fF
+* on a row with its driver, and the fast corner sets the size, because the
+* rail is highest there: 2880 um2 drooped 15.4 mV at fast.
 xres1   vwl  vss  cap_cmim w=24u l=24u
 xres2   vwl  vss  cap_cmim w=24u l=24u
 xres3   vwl  vss  cap_cmim w=24u l=24u
 xres4   vwl  vss  cap_cmim w=24u l=24u
 xres5   vwl  vss  cap_cmim w=24u l=24u
+xres6   vwl  vss  cap_cmim w=24u l=24u
+xres7   vwl  vss  cap_cmim w=24u l=24u
+xres8   vwl  vss  cap_cmim w=24u l=24u
 .ends wl_generator

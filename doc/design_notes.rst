@@ -100,6 +100,19 @@ models.
    underdrive costs at most 16 mV of write margin, against 76 mV of room at
    slow. A larger reservoir or a faster loop would remove it.
 
+2.10 Rail droop with the drawn column
+   With the extracted column, the waveform review of macro_rw read a droop
+   of 12.1 mV within a cycle at typical against the plan's 10 mV, and a sag
+   of 24.4 mV. The drawn column is 7.07 um wide where the schematic's wire
+   loads assumed 2.5 um, so each row carries 1.5 to 2.0 fF of wiring in
+   every column against 0.5 fF. The reservoir grew from five to eight
+   24 um units (4,608 um2) and the Miller capacitor from 22 by 22 to 24 by
+   28 um to keep the phase margin. A copy of wlgen_droop with the drawn
+   row's wiring then read 7.8 mV at typical and 9.8 mV at fast, against
+   12.2 and 15.4 mV before, and the review of macro_rw read 9.8 mV. The
+   phase margin is 64.9 degrees at fast, and the rail settles in 493 ns at
+   slow against 376 ns.
+
 3. Decoder, logic and power switch
 ==================================
 
@@ -181,7 +194,7 @@ models.
    -40 C put the wordline's 50% point at 2.186 ns from the launching edge
    (2.418 ns before), SAE at 2.754 ns and Q at 3.556 ns. The price is at idle with CLK running: 62.9 uW
    against 15.4 uW with the gate, which stopping CLK or raising PD removes.
-   CLK now drives five flop clock pins, a NOR3 and an AND2, about 17 fF
+   CLK now drives four flop clock pins, a NOR3 and an AND2, about 17 fF
    against 10 fF before; the clock's driver supplies that charge, and it
    is not in the power figure (about 19 uW at 800 MHz).
 
@@ -302,3 +315,12 @@ models.
    spacing of the kit's rules. Its test case of two wide lines facing each
    other over a long run is flagged by the script and passes the kit's
    deck, so the script is stricter there. Neither layout has such a pair.
+
+6.5 Wordlines coupled across the shared bitline contact
+   The same review saw an unselected wordline rise to 82.6 mV when its
+   neighbour opened. Rows of neighbouring pairs face each other across
+   their shared bitline contact, where their Metal3 wordlines ran 0.5 um
+   apart, and the extraction gave 0.74 fF between them in each column.
+   The wordlines moved 0.06 um away from the contact, and a grounded Metal3
+   line between them lands on both Metal2 ground lines. The review then
+   read 23.4 mV.

@@ -118,9 +118,10 @@ from the plan, the specification and the change alone before it was built.
      - macro_wakeup at typical, with the product's count of 512 in the RTL
        sequencer: PD falls, reset, a write requested during the count that
        must be ignored, READY, then a read of the stored word, a write and a
-       read (project rows wakeup_function and wakeup_ready_after_rail). Open: the
-       wake-up run at the other corners, and the sequencer's own bench and
-       reset test, which are not built yet.
+       read (project rows wakeup_function and wakeup_ready_after_rail), and
+       ``make wakeup-corners`` at the other four corners
+       (doc/wakeup_corners.rst). Open: the sequencer's own bench and reset
+       test, which are not built yet.
    * - R10
      - With PD high nothing can be written, so the leakage bench's cell states
        come from an operating point and may sit metastable, drawing

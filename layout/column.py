@@ -121,9 +121,9 @@ def bitcell(row, base, sense, pull_up):
     mbox("metal1", -2.69, 0.19, -2.40, 0.51)
     mbox("via1", -2.64, 0.255, -2.45, 0.445)
     mbox("metal2", -2.70, 0.105, -2.40, 0.595)
-    mbox("via2", -2.64, 0.255, -2.45, 0.445)
-    box("metal3", -WORDLINE_END, y(0.25), 2.69, y(0.45))
-    label("metal3", f"wl{row}", -WORDLINE_END + 0.1, y(0.35))
+    mbox("via2", -2.64, 0.315, -2.45, 0.505)
+    box("metal3", -WORDLINE_END, y(0.31), 2.69, y(0.51))
+    label("metal3", f"wl{row}", -WORDLINE_END + 0.1, y(0.41))
 
     # storage nodes
     mbox("metal1", -2.22, 0.43, -pull_up + 0.08, 0.59)
@@ -172,6 +172,16 @@ def array(bottom):
         bitcell(2 * pair, base, 1, pull_up)
         bitcell(2 * pair + 1, base + PAIR, -1, pull_up)
     top_line = bottom + ROWS // 2 * PAIR
+
+    # Rows of neighbouring pairs face each other across their shared bitline
+    # contact, where their wordlines ran 0.5 um apart and a rising row lifted
+    # its neighbour by 80 mV. A grounded Metal3 line now runs between them.
+    for pair in range(1, ROWS // 2):
+        shared = bottom + pair * PAIR
+        box("metal3", -GROUND[1], shared - 0.1, GROUND[1], shared + 0.1)
+        for side in (-1, 1):
+            box("via2", side * 2.965, shared - 0.095, side * 3.155, shared + 0.095)
+
     box("nwell", -WELL, bottom - 0.3, WELL, top_line + 0.3)
     for side in (-1, 1):
         box("metal2", side * BITLINE[0], bottom - 0.15, side * BITLINE[1], top_line + 0.15)

@@ -430,22 +430,25 @@ link("vss", 53.8, [ngate, nsd], ends=[STRIP_Y + 0.39])
 stack(53.8, STRIP_Y + 0.39, 1, 3)
 
 # ---------------------------------------------------------------- capacitors
-# Five equal 24 um reservoir units (xres1 to xres5) and the 22 um Miller
-# capacitor (xcc) on a 26.2 um grid. Top plates on TopMetal1, bottom plates
+# Eight equal 24 um reservoir units (xres1 to xres8) and the 24 by 28 um
+# Miller capacitor (xcc) on a 26.2 um grid. The Miller capacitor sits in the
+# top row and runs 2.4 um above it. Top plates on TopMetal1, bottom plates
 # on Metal5.
 def slot(column, row):
     return CAP_X + column * CAP_PITCH, row * CAP_PITCH
 
 
-RESERVOIR = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 2)]
+RESERVOIR = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 2), (2, 0), (2, 1), (2, 2)]
 for column, row in RESERVOIR:
     x, y = slot(column, row)
     pcell("cmim", x + 0.6, y + 0.6, w="24u", l="24u")
 miller_x, miller_y = slot(0, 2)
-pcell("cmim", miller_x + 1.6, miller_y + 1.6, w="22u", l="22u")
+pcell("cmim", miller_x + 0.6, miller_y + 0.6, w="24u", l="28u")
 
 for (column, row), (other_column, other_row) in (((0, 0), (0, 1)), ((0, 0), (1, 0)), ((0, 1), (1, 1)),
-                                                  ((1, 0), (1, 1)), ((1, 1), (1, 2))):
+                                                  ((1, 0), (1, 1)), ((1, 1), (1, 2)), ((1, 0), (2, 0)),
+                                                  ((1, 1), (2, 1)), ((1, 2), (2, 2)), ((2, 0), (2, 1)),
+                                                  ((2, 1), (2, 2))):
     x, y = slot(column, row)
     if other_row > row:
         rect("metal5", x + 10.1, y + 24.9, x + 15.1, y + 26.5)
