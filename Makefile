@@ -94,9 +94,11 @@ crossings: build
 	  status=$$?; cat build/records/crossings.log; \
 	  $(PYTHON) scripts/crossings_record.py || exit 1; exit $$status
 
+WAKEUP_CORNERS ?= slow,fast,sf_cold,fs_hot
+
 wakeup-corners: build
 	@mkdir -p build/records
-	signoff sim $(CONFIG) macro_wakeup --corner slow,fast,sf_cold,fs_hot \
+	signoff sim benches/wakeup_corners.toml macro_wakeup --corner $(WAKEUP_CORNERS) \
 	  -j $(JOBS) --out build/signoff/wakeup_corners > build/records/wakeup_corners.log 2>&1; \
 	  status=$$?; cat build/records/wakeup_corners.log; exit $$status
 
