@@ -198,6 +198,13 @@ models.
    against 10 fF before; the clock's driver supplies that charge, and it
    is not in the power figure (about 19 uW at 800 MHz).
 
+3.11 Counter vector with two kinds of driver
+   The counter wrote three bits of ``step`` in an always_ff block and took
+   the fourth from the step2 flop's port. Icarus 13 accepted it, but
+   Icarus 12, which comes first on PATH when /usr/bin leads it, stopped
+   with "Part select is double-driving unresolved wire". Each counter bit
+   is now a variable of its own, and ``step`` is assembled from them.
+
 4. Benches and model
 ====================
 

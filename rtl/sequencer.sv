@@ -74,6 +74,7 @@ module sequencer #(
     localparam logic [WAKE_WIDTH-1:0] WAKE_LAST = WAKE_WIDTH'(WAKE_CYCLES - 1);
 
     logic       reset_n;
+    logic       s3, s2, s1, s0;
     logic [3:0] step;
     logic       write;
     logic [WAKE_WIDTH-1:0] wake_count;
@@ -99,10 +100,12 @@ module sequencer #(
     // idle with CLK running the four flops draw their clock power instead,
     // which stopping CLK or raising PD removes.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) {step[3], step[1:0]} <= 3'b000;
-        else          {step[3], step[1:0]} <= {~step[0] & running, step[2:1]};
+        if (!reset_n) {s3, s1, s0} <= 3'b000;
+        else          {s3, s1, s0} <= {~s0 & running, s2, s1};
 
-    step_flop step2 (.CLK(clk), .D(step[3]), .RESET_B(reset_n), .Q(step[2]), .Q_N(step2_n));
+    step_flop step2 (.CLK(clk), .D(s3), .RESET_B(reset_n), .Q(s2), .Q_N(step2_n));
+
+    assign step = {s3, s2, s1, s0};
 
     // Request flag
     // CS is held in the counter itself, so only WE needs storing. A latch
