@@ -258,6 +258,15 @@ models.
    (rshunt=1e12 in the configuration's options) brought the factorisation
    back to 4 s with the same results.
 
+4.9 Two Icarus versions on one machine
+   With /usr/bin first on PATH, as a user of the distribution's Python
+   would have it, the Makefile built the RTL views with Icarus 12, and
+   ngspice's d_cosim, which loads the Icarus 13 runtime installed beside
+   it, refused them ("VVP input file 12.0 can not be run with run time
+   version 13.0"), so every function bench gave no value. .ci/run now puts
+   ngspice's folder first on PATH, which leaves the distribution's Python
+   where it was.
+
 5. Read timing
 ==============
 

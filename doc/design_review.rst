@@ -66,8 +66,10 @@ from the plan, the specification and the change alone before it was built.
      - At typical and 100 MHz, 25 flip-flops clocked at 800 MHz cost 0.5 to
        0.7 mW, which a transistor-only power figure would not see.
      - loses a row (power)
-     - A Johnson counter that stops when idle, CS and WE behind a clock gate,
-       A and D in transistor latches, and the logic counted as kit cells.
+     - A four-flop Johnson counter that holds at idle, WE in a latch open
+       at idle, the wake-up count behind a plain AND that stops once READY
+       rises, A and D in transistor latches, and the logic counted as kit
+       cells.
      - macro_power, with the gate-level sequencer in the netlist (power).
    * - R5
      - A code balanced at typical leaves the access device 0.13 V of overdrive

@@ -4,8 +4,9 @@
 `timescale 1ps / 1ps
 
 // ---------------------------------------------------------------- clock AND
-// Retyped to the kit's sg13g2_and2_1 in the same way. Its NAND input stage
-// holds still while B is low, so a stopped clock costs no power inside it.
+// The ports carry the names of the kit's sg13g2_and2_1, so synthesis can
+// retype the instance to that cell without a mapping file. Its NAND input
+// stage holds still while B is low, so a stopped clock costs no power inside it.
 module clock_and (
     input  logic A,
     input  logic B,
