@@ -122,7 +122,8 @@ from the plan, the specification and the change alone before it was built.
        must be ignored, READY, then a read of the stored word, a write and a
        read (project rows wakeup_function and wakeup_ready_after_rail), and
        ``make wakeup-corners`` at the other four corners
-       (doc/wakeup_corners.rst). Open: the sequencer's own bench and reset
+       (doc/wakeup_corners.rst). Open: the rerun of slow, fast and sf_cold
+       with the final reservoir, and the sequencer's own bench and reset
        test, which are not built yet.
    * - R10
      - With PD high nothing can be written, so the leakage bench's cell states

@@ -11,33 +11,64 @@ d_cosim, wake-up count 512) from standby: PD falls, RST_N rises 20 ns later,
 a write requested during the count must be ignored, READY rises, word 3 is
 read, written and read back. CI runs it at typical only, because one run
 costs about 20 CPU minutes. ``make wakeup-corners`` runs it at the other
-four corners of the specification.
+four corners of the specification, from benches/wakeup_corners.toml, which
+doubles every time-out.
 
-Run: ``make wakeup-corners JOBS=3`` on 2026-12-25 (``signoff sim
-signoff/bomreadguard.toml macro_wakeup --corner slow,fast,sf_cold,fs_hot``),
-log in build/records/wakeup_corners.log. The column and the generator ran
-on their extracted netlists (capacitance only), every other block on its
-schematic, with the 14 pF VDDP decoupling of note 3.9 and the counter of
-note 3.10 of doc/design_notes.rst.
+Every run below simulated the column and the generator from their
+extracted netlists (capacitance only) and every other block from its
+schematic. READY is timed from the release of RST_N, the rail's settling
+from the fall of PD (the last point at which VWL is more than 5 mV from its
+idle level), and the margin is the time from that point to READY. The
+highest wordline before READY is read on the addressed row (word 3).
+
+Runs
+====
+
+The runs were made on 2026-12-25, in this order.
+
+.. list-table:: Wake-up runs
+   :header-rows: 1
+
+   * - run
+     - command
+     - design
+     - outcome
+   * - A
+     - ``make wakeup-corners JOBS=3`` (40-minute time-out)
+     - 14 pF on VDDP (note 3.9 of doc/design_notes.rst) and the counter of
+       note 3.10, with the five-unit reservoir
+     - every corner ran and met both project rows
+   * - B
+     - ``make wakeup-corners JOBS=4`` (40-minute time-out), beside
+       ``make crossings`` and a macro_rw run
+     - as A, with the eight-unit reservoir of note 2.10 and the wordline
+       shields of note 6.5
+     - fs_hot ran and met both rows; slow, fast and sf_cold had not
+       finished after 40 minutes and gave no figure
+   * - C
+     - ``make wakeup-corners JOBS=3 WAKEUP_CORNERS=slow,fast,sf_cold``
+       (80-minute time-out), at low priority beside CI
+     - as B
+     - stopped after 45 CPU minutes at each corner with no figure, so that
+       CI's own wake-up run beside it could finish within its time-out
 
 Results
 =======
 
-The table gives every figure that the bench prints. READY is timed from
-the release of RST_N, the rail's settling from the fall of PD (the last
-point at which VWL is more than 5 mV from its idle level), and the margin
-is the time from that point to READY. The highest wordline before READY is
-read on the addressed row (word 3).
+The table gives every figure that the bench prints in run A, and in run B
+at fs_hot.
 
-.. list-table:: macro_wakeup at four corners
+.. list-table:: macro_wakeup, runs A and B
    :header-rows: 1
 
    * - figure
-     - slow
-     - fast
-     - sf_cold
-     - fs_hot
+     - slow (A)
+     - fast (A)
+     - sf_cold (A)
+     - fs_hot (A)
+     - fs_hot (B)
    * - bits read correctly (of 32)
+     - 32
      - 32
      - 32
      - 32
@@ -47,19 +78,23 @@ read on the addressed row (word 3).
      - 639.81
      - 639.84
      - 639.83
+     - 639.83
    * - rail settled within 5 mV, ns
      - 376.13
      - 197.98
      - 279.61
      - 273.89
+     - 360.01
    * - READY after the rail has settled, ns
      - 283.72
      - 461.83
      - 380.23
      - 385.94
+     - 299.82
    * - VDDP at READY, V
      - 1.0798
      - 1.3195
+     - 1.0798
      - 1.0798
      - 1.0798
    * - highest wordline before READY, mV
@@ -67,25 +102,31 @@ read on the addressed row (word 3).
      - 38.3
      - 47.2
      - 39.4
+     - 25.6
    * - timepoints
      - 13,844
      - 13,857
      - 13,868
+     - 13,802
      - 13,802
    * - analysis time, s
      - 1,772
      - 1,353
      - 1,756
      - 1,102
+     - 991
 
 Verdict
 =======
 
-Every corner reads all 32 bits, ignores the request made during the count
-and raises READY at least 283 ns after the rail has settled, so the project
-rows wakeup_function (at least 32 bits) and wakeup_ready_after_rail (at
-least 0 ns) hold at all five corners. No wordline rises more than 58 mV
-before READY. The smallest margin is at slow, where the generator's
-start-up is slowest. The run was made on a machine with eight cores and
-up to eleven runs at once, so its analysis times are longer than on an
-idle machine.
+Run A met both project rows at every corner, wakeup_function (all 32
+bits, the request made during the count ignored) and
+wakeup_ready_after_rail (READY at least 283 ns after the rail has settled,
+at slow). It predates the eight-unit reservoir of note 2.10, which settles
+the rail later: wlgen_startup at slow went from 376 to 493 ns, which would
+leave about 166 ns of margin there. That figure is an estimate from the
+generator's own bench, not a wake-up run. With the final design only
+fs_hot has run (299.8 ns of margin). The three other corners take more
+than 40 CPU minutes each when several whole-macro runs share the machine,
+so they stay open in signoff/pending as ``wakeup_corners`` until a run on
+an otherwise idle machine records them.

@@ -10,7 +10,11 @@ cap_cmim reservoir. The underdrive grows in the cold, where the access device's
 threshold rises. A SystemVerilog sequencer places the phases of a macro cycle
 on eight edges of an 800 MHz clock, so one access takes 10 ns.
 
-The design is a first cut on the schematic. Nothing is drawn yet.
+The critical column (sixteen cells, precharge, sense amplifier, write driver)
+and the generator are drawn from the kit's PCells by a KLayout script each,
+and every bench that contains them simulates their extracted netlists. The
+decoder, the power switch, the other fifteen columns and the sequencer are
+simulated from their schematics and the sequencer's gate-level netlist.
 
 ## 1. Block diagram
 
@@ -33,64 +37,115 @@ on VDDP behind the power switch, which PD opens.
 
 ## 2. Results
 
-Every figure below comes from the schematic (hand-written SPICE with
-junction areas and estimated wire loads, the kit's PSP models), from
-`signoff run signoff/bomreadguard.toml` on 2026-12-25. Nothing is extracted
-yet. "Worst" is the worst value over the corners and temperatures that the
-row names.
+Every figure below comes from `signoff run signoff/bomreadguard.toml`
+within `.ci/run` on a clean clone on 2026-12-25, with the distribution's
+python3 first on PATH and an empty HOME. That run ended in SIGNOFF FAIL:
+every row met its limit or stands in signoff/pending, but macro_wakeup had
+not finished after its 40-minute time-out, because three more wake-up runs
+(`make wakeup-corners`) shared the machine with it. The bench's time-out is
+now 60 minutes. In an earlier `make test` of the same day, on the working
+tree with the five-unit reservoir, it took 20.8 CPU minutes and met both of
+its rows (32 bits, READY 402 ns after the rail at typical). The view column says what
+each bench simulated: "extracted" marks a bench that contains the drawn
+column or the generator, which then runs on their capacitance-only
+extraction, with every other block on its schematic (hand-written SPICE
+with junction areas and estimated wire loads, the kit's PSP models, the
+sequencer as RTL or kit cells). signoff's own lines call every simulated
+figure "on the schematic"; the extraction logs under
+build/signoff/bomreadguard/cells/ show which leaves were extracted. "Worst"
+is the worst value over the corners and temperatures that the row names.
 
-| figure | limit | worst | where | status |
-|---|---|---|---|---|
-| macro_rw bits read correctly (checkerboard and inverse, 512 bits) | at least 512 | 512 | typical | met |
-| macro_short bits read correctly (words 0 and 15, both polarities) | at least 64 | 64 | every corner | met |
-| read access time, critical column | at most 4.5 ns | 4.122 ns | slow, -40 C (4.108 ns at 85 C) | met |
-| read access time, stretch | at most 3.0 ns | 4.122 ns | slow, -40 C | missed, stretch row |
-| read static noise margin | at least 90 mV | 130.2 mV | fast | met |
-| read static noise margin, mean - 3 sigma, 50 samples | at least 30 mV | 180.3 mV | typical | met |
-| write margin | at least 100 mV | 176.0 mV | slow | met |
-| write margin, mean - 3 sigma, 50 samples | at least 20 mV | 284.4 mV | typical | met |
-| read Vmin | at most 0.90 V | 0.515 V | slow, -40 C | met |
-| read Vmin, stretch | at most 0.80 V | 0.515 V | slow, -40 C | met, stretch row |
-| smallest trim step | at least 15 mV | 22.2 mV | fs_hot | met |
-| largest trim step | at most 35 mV | 26.4 mV | slow | met |
-| power at 100 MHz, alternating reads and writes | at most 350 uW | 337.6 uW | typical | met |
-| standby leakage per bit | at most 2.0 nA | 1.731 nA | fast | met |
-| generator phase margin | at least 60 deg | 66.2 deg | fast | met |
-| generator start-up to within 5 mV | at most 1000 ns | 363.9 ns | slow | met |
-| model bitline differential against the extracted column | at most 15 % | | | not built |
-| sequencer bench failures, cycles checked, unknowns after reset | 0, 64, 0 | | | not built |
-| sequencer slack and route violations | 0 ns, 0 | | | not built |
+| figure | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| macro_rw bits read correctly (checkerboard and inverse, 512 bits) | at least 512 | 512 | typical | extracted | met |
+| macro_short bits read correctly (words 0 and 15, both polarities) | at least 64 | 64 | every corner | extracted | met |
+| read access time, critical column | at most 4.5 ns | 3.556 ns | slow -40 C | extracted | met |
+| read access time, stretch | at most 3.0 ns | 3.556 ns | slow -40 C | extracted | missed, stretch row |
+| read static noise margin | at least 90 mV | 130.2 mV | fast | extracted generator | met |
+| read static noise margin, mean - 3 sigma, 50 samples a corner | at least 30 mV | 52.14 mV | fast | extracted generator | met |
+| write margin | at least 100 mV | 176.0 mV | slow | extracted generator | met |
+| write margin, mean - 3 sigma, 50 samples a corner | at least 20 mV | 99.03 mV | slow | extracted generator | met |
+| read Vmin | at most 0.90 V | 0.515 V | slow -40 C | extracted generator | met |
+| read Vmin, stretch | at most 0.80 V | 0.515 V | slow -40 C | extracted generator | met, stretch row |
+| smallest trim step | at least 15 mV | 22.21 mV | fs_hot | extracted generator | met |
+| largest trim step | at most 35 mV | 26.36 mV | slow | extracted generator | met |
+| power at 100 MHz, alternating reads and writes | at most 350 uW | 315.9 uW | typical | extracted | met |
+| standby leakage per bit | at most 2.0 nA | 1.714 nA | fast | extracted | met |
+| generator phase margin | at least 60 deg | 64.85 deg | fast | extracted generator | met |
+| generator start-up to within 5 mV | at most 1000 ns | 493.1 ns | slow | extracted generator | met |
+| model bitline differential against the extracted column | at most 15 % | | | | not built |
+| sequencer bench failures, cycles checked, unknowns after reset | 0, 64, 0 | | | | not built |
+| sequencer slack and route violations | 0 ns, 0 | | | | not built |
 
 The project adds its own rows, in signoff/bomreadguard.toml.
 
-| figure | limit | worst | where | status |
-|---|---|---|---|---|
-| macro_wakeup bits read correctly after the wake-up count | at least 32 | 32 | typical | met |
-| READY after the rail has settled within 5 mV | at least 0 ns | 408.8 ns | typical | met |
-| highest unselected wordline in column_read | at most 50 mV | 0.72 mV | slow | met |
-| A and D pin current in standby | at most 20 nA | 1.25 nA | fast | met |
+| figure | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| macro_wakeup bits read correctly after the wake-up count | at least 32 | no value (time-out) | typical | extracted | not measured in this run |
+| READY after the rail has settled within 5 mV | at least 0 ns | no value (time-out) | typical | extracted | not measured in this run |
+| highest unselected wordline in column_read | at most 50 mV | 1.318 mV | slow 85 C | extracted | met |
+| bitline split at SAE, mean - 3 sigma, 50 samples | at least 80 mV | 126.3 mV | slow | extracted | met |
+| wordline to SAE in the single-read bench | at most 0.27 ns | 0.258 ns | slow | extracted | met |
+| wordline to SAE in the macro, CLK high 0.65 ns | at least 0.32 ns | 0.566 ns | slow -40 C | extracted | met |
+| split at SAE after ten accesses over the idle read's split | at least 0.94 | 0.968 | slow -40 C | extracted | met |
+| A and D pin current in standby | at most 20 nA | 1.188 nA | fast | extracted | met |
+| VDDP droop while sixteen sense amplifiers fire | at most 50 mV | 43.77 mV | fast | schematic | met |
 
-scripts/wave_review.py reads the macro_rw waveforms of the same run and
-checks one wordline at a time at the rail's level (largest error 1.9 mV,
-highest unselected wordline 13.7 mV), bitlines restored before each launch
-(0.1 mV below VDD at worst), SAE at least 1.12 ns after the wordline in
-every read, Q moving only in reads, and the rail's droop within a cycle
-(8.5 mV at worst, against the plan's 10 mV). When back-to-back accesses start
-after an idle period, the rail sags by up to 15.9 mV over the first ten
-cycles before the buffer catches up, and it is back within 1 mV from the
-fifteenth cycle on. doc/macro_rw_wave.png shows the last writes and the first
-reads.
+The two mismatch rows run 50 samples with fixed seeds at each of the five
+corners, and column_split runs 50 at slow. Each sample draws the mismatch of
+every device in the bench, the generator's included. On silicon the
+generator's offset is one value per die that every cell of that die shares,
+so the samples treat it as independent from cell to cell where it is not;
+its spread is part of each sample's spread.
+
+CI's `make test` stopped at that verdict, so the waveform review and the
+layout runs below are from separate runs of the same sources on the same
+day (`signoff sim ... macro_rw --corner typical`, `signoff run
+signoff/column.toml` and `signoff run signoff/wl_generator.toml`).
+scripts/wave_review.py reads the macro_rw waveforms of its run and
+checks one wordline at a time at the rail's level (largest error 4.9 mV,
+highest unselected wordline 23.4 mV), bitlines restored before each
+launch (0.1 mV below VDD at worst), SAE at least 0.53 ns after
+the wordline in every read, Q moving only in reads, and the rail's droop
+within a cycle (9.8 mV at worst, against the plan's 10 mV). When
+back-to-back accesses start after an idle period, the rail sags by up to
+25.3 mV before the buffer catches up, and it ends the run within
+1.2 mV of its idle level. doc/macro_rw_wave.png shows the last writes
+and the first reads.
 
 ![macro_rw waveforms](doc/macro_rw_wave.png)
 
-## 3. Pins
+## 3. Layout
+
+The critical column and the generator are drawn by layout/column.py and
+layout/wl_generator.py, which place the kit's PCells and wire them, and
+`make layout` writes build/gds/. Each is checked by the kit's DRC deck, LVS
+against its schematic and a capacitance-only extraction, run by
+`signoff run signoff/column.toml` and `signoff run signoff/wl_generator.toml`,
+which also simulate each block alone at three corners. The table gives the
+results of the same run.
+
+| block | size | area | devices, ports | DRC (kit deck) | LVS | wiring extracted | block row |
+|---|---|---|---|---|---|---|---|
+| column | 7.07 x 52.96 um | 374 um2 | 138 devices and 25 ports | no violation | match | 107.5 fF | column_rw: 0 errors (at most 0) at typical |
+| wl_generator | 139.8 x 82.6 um | 11,544 um2 | 97 devices and 8 ports | no violation | match | 546.5 fF | trim_step_min: 22.4558 mV (at least 15) at fast |
+
+scripts/ihp_rules.py checks two of the kit's rules on both layouts in CI:
+LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie)
+and the wide-metal spacing. It found no violation in either layout. The
+plots are drawn by scripts/plot_layout.py.
+
+![column layout](doc/column_layout.png)
+![generator layout](doc/wl_generator_layout.png)
+
+## 4. Pins
 
 The macro cell `bomreadguard` has the following pins.
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
-| CLK | in | 800 MHz clock, eight periods make one macro cycle |
+| CLK | in | 800 MHz clock, eight periods make one macro cycle, high for 0.60 to 0.65 ns |
 | RST_N | in | sequencer reset, active low |
 | CS | in | cycle request, sampled at every rising CLK edge while the sequencer is idle and READY is high |
 | WE | in | write when high, sampled with CS |
@@ -102,7 +157,11 @@ The macro cell `bomreadguard` has the following pins.
 | PD | in | standby, active high |
 | IBIAS | in | 10 uA bias current sunk by the generator |
 
-## 4. Operation
+CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit, about
+17 fF. Its charge comes from the clock's driver and is not part of the power
+figure (about 19 uW at 800 MHz and 1.2 V).
+
+## 5. Operation
 
 A macro cycle starts at the first rising CLK edge at which the sequencer is
 idle and CS is high. A cycle requested at the edge that ends the previous one
@@ -112,17 +171,22 @@ by the rising edge that starts it.
 | step | read | write |
 |---|---|---|
 | 0 | LATCH low (A and D held), PRE_N high | same |
-| 1 | WLEN_N low | WLEN_N low, WDEN high |
-| 2 | SAE high, WLEN_N high | |
+| 1 | WLEN_N low, then SAE high at the falling CLK edge and WLEN_N high with it | WLEN_N low, WDEN high |
+| 2 | | |
 | 3 | | WLEN_N high |
 | 4 | SAE low, Q held by the latch | WDEN low |
 | 5 to 7 | PRE_N low, LATCH high | same |
 
-The rules below are those that the benches run. Setup and hold are not
-characterised yet.
+SAE is clocked by the falling CLK edge in step 1, so the time from the
+wordline to SAE depends on how long CLK is high. The benches run CLK high for
+0.65 ns, where SAE comes latest, and the single-read mismatch bench places SAE at
+least 0.05 ns closer to the wordline than the macro does, which covers a high time
+down to 0.60 ns. The rules below are those that the benches run. Setup and
+hold are not characterised yet.
 
 | rule | value |
 |---|---|
+| CLK high time | 0.60 to 0.65 ns |
 | CS setup before the launching edge, and low at the edge before it | 0.6 ns |
 | A, D and WE setup before the launching edge | 2.5 ns |
 | A, D and WE hold after the launching edge | 7.5 ns |
@@ -130,36 +194,59 @@ characterised yet.
 | RST_N | low while PD is high, and for at least 20 ns after PD falls |
 | wake-up count after RST_N rises | 512 clock periods (640 ns) |
 
+The counter's flip-flops take CLK directly and hold their state at idle, so
+an idle macro with CLK running draws about 63 uW in the sequencer (the
+sequencer alone at typical, note 3.10 of doc/design_notes.rst). Stopping CLK
+or raising PD removes it.
+
 TRIM is set to code 3 (doc/trim_record.rst gives the search that chose it).
 
-## 5. Benches
+### Read access path
+
+The access time runs from the launching edge to Q. The table gives the path
+of column_read at slow, -40 C, on the extracted column, from the same run.
+
+| point | from the launching edge, ns | segment, ns |
+|---|---|---|
+| step 1 edge (counter, WLEN_N NAND and buffer, row NOR, driver) to wordline 50% | 2.188 | 0.938 |
+| CLK falls in step 1 (CLK high 0.65 ns) | 1.900 | |
+| SAE 50% (NOR3 sense clock, sense flop, SAE buffer into 16 columns) | 2.754 | 0.854 after CLK falls, 0.566 after the wordline |
+| Q 50% (sense amplifier, latch, Q driver into 10 fF) | 3.556 | 0.802 |
+
+## 6. Benches
 
 Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners of the specification. The whole-macro decks (macro_rw, macro_short,
 macro_power, macro_leakage, macro_wakeup) are written by benches/gen_macro.py
-and committed with it. They set a maximum step of 50 ps, save only the nodes
-that they measure, and relax reltol to 1e-3. The function benches run the
-sequencer's RTL through d_cosim. The power, leakage and access benches run its
-gate-level netlist on the kit's standard cells, built by `make build` with
-Yosys and scripts/gl2spice.py. All whole-macro benches but macro_wakeup use a
-variant of the sequencer whose wake-up count is 4 clock periods (5 ns), so
-that they spend no time waiting for READY. macro_wakeup runs the product's top
-cell with its count of 512.
+and committed with it. They save only the nodes that they measure and relax
+reltol to 1e-3. The function benches run the sequencer's RTL through d_cosim.
+The power, leakage and access benches run its gate-level netlist on the kit's
+standard cells, built by `make build` with Yosys and scripts/gl2spice.py. All
+whole-macro benches but macro_wakeup use a variant of the sequencer whose
+wake-up count is 4 clock periods (5 ns), so that they spend no time waiting
+for READY. macro_wakeup runs the product's top cell with its count of 512, at
+a maximum step of 200 ps, since nothing in its long wait moves faster than
+the clock.
 
 The table gives each whole-macro bench's size and cost on one ngspice thread,
-from the same run (analysis time as ngspice reports it, with up to eight
+from the same CI run (analysis time as ngspice reports it, with up to eight
 runs in parallel).
 
 | bench | circuit | corners | timepoints | CPU time |
 |---|---|---|---|---|
-| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,900 | 24.2 min |
-| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,921 to 4,124 | 3.8 min each |
-| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,538 | 4.2 min |
-| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.7 min |
-| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 21,784 | 26.1 min |
-| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,520 and 4,262 | 8.4 and 4.7 min |
+| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,245 | 35.0 min |
+| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,869 to 4,118 | 5.4 to 6.1 min each |
+| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 5.7 min |
+| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 1.1 min |
+| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | | did not finish in 40 min in this run (see below) |
+| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,674 | 8.3 and 6.0 min |
 
-## 6. Use
+Two records are made outside CI, because each costs more than CI can carry.
+`make crossings` runs each block's shortest bench at the crossings of the
+corner ranges (doc/crossings.rst), and `make wakeup-corners` runs
+macro_wakeup at slow, fast, sf_cold and fs_hot (doc/wakeup_corners.rst).
+
+## 7. Use
 
 `signoff` is a tool that the project needs: it runs every bench at its
 corners and judges each figure against the specification's limits in
@@ -171,22 +258,31 @@ On a fresh machine, two commands cover the main job and the tests:
 
 ```
 make demo     # the whole macro writes and reads both patterns at typical, printing each word read
-.ci/run       # installs pytest, builds, runs pytest and `signoff run` on each configuration
+.ci/run       # builds its own Python environment under build/venv, then runs make test
 ```
 
 `make sim BENCH=column_read CORNER=slow` runs one bench at one corner.
-`make test` is the test command that .ci/run calls.
+`make test` is the test command that .ci/run calls: pytest, the project's
+rule script on both layouts, `signoff run` on each configuration, and the
+waveform review. .ci/run installs python3-venv where it is missing, because
+the distribution's Python refuses pip installs, and needs nothing in HOME.
 
-`make test` (pytest, the whole `signoff run`, and the waveform review) took
-31 minutes of wall time on this machine with 8 cores, of which macro_wakeup
-and macro_rw, run side by side, take about 26. The benches add up to about
-95 CPU minutes, so two cores need near 50 minutes.
+The ngspice analyses of that CI run add up to 117 CPU minutes without
+macro_wakeup, which it stopped at 40 minutes and which took 20.8 minutes in
+the earlier `make test`, so a full run comes to about 138 CPU minutes, and
+two cores need a little over an hour. Its wall time is not printed, because
+`make test` stopped at the verdict. It ran from 16:18 to 17:10 on this
+machine's eight cores, with the three wake-up runs beside it.
 
-## 7. Documents
+## 8. Documents
+
+The documents below hold the design's records.
 
 | file | content |
 |---|---|
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
+| doc/crossings.rst | each block's shortest bench at the crossings of the corner ranges |
+| doc/wakeup_corners.rst | the whole-macro wake-up run at the four other corners |
 | doc/trim_record.rst | read and write margin of every trim code on the typical die |
 | signoff/pending | rows and parts not met or not built yet, with their reasons |
