@@ -99,7 +99,7 @@ so the samples treat it as independent from cell to cell where it is not;
 its spread is part of each sample's spread.
 
 CI's `make test` stopped at that verdict, so the waveform review and the
-layout runs below are from separate runs of the same sources on the same
+layout runs below are from separate runs of the same circuits on the same
 day (`signoff sim ... macro_rw --corner typical`, `signoff run
 signoff/column.toml` and `signoff run signoff/wl_generator.toml`).
 scripts/wave_review.py reads the macro_rw waveforms of its run and
