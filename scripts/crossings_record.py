@@ -11,6 +11,7 @@ crossing or figure is an error, never an empty cell.
 """
 
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -59,8 +60,9 @@ class RecordError(RuntimeError):
     """A run that cannot fill the tables."""
 
 
+@functools.lru_cache(maxsize=None)
 def figures(runs, bench, crossing):
-    """Every `name = value` line of one run's log."""
+    """Every `name = value` line of one run's log, read once."""
     folders = sorted(runs.glob(f"{bench}/{crossing}")) + sorted(runs.glob(f"{bench}/{crossing}_temp*"))
     if not folders:
         raise RecordError(f"{bench}: no run at {crossing} under {runs}")
