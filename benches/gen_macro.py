@@ -175,7 +175,10 @@ RELTOL = """* The whole-macro decks and the access bench relax reltol to ngspice
 * default of 1e-3, which halves their CPU time. In two paired access runs at
 * slow it read the access 18 and 26 ps later and the split at SAE 15 mV
 * smaller than 1e-4 did. The cell and block benches keep 1e-4.
-.option reltol=1e-3
+* KLU replaces ngspice's default Sparse 1.3 solver: with PD high the array's
+* supply floats on its switch, and Sparse 1.3 took more than ten times as
+* long over the first 60 ns of macro_wakeup (design note 4.10).
+.option reltol=1e-3 klu
 """
 
 
@@ -553,6 +556,11 @@ xtrim trim0 trim1 trim2 trim_pins
     text += f"""
 .save {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}
 {RELTOL}
+* The run starts in standby with VDDP floating on the switch. At sf, -40 C
+* KLU found no operating point with ngspice's default gmin of 1e-12 S (a
+* singular matrix at floating nodes); with 1e-14 S it found one (design
+* note 4.10).
+.option gmin=1e-14
 .control
 {transient(stop, WAKE_MAX_STEP)}wrdata macro_wakeup_wave.txt {" ".join(probes)}
 linearize {" ".join(f"v(q{bit})" for bit in range(BITS))} {" ".join(probes)}

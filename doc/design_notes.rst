@@ -267,6 +267,24 @@ models.
    ngspice's folder first on PATH, which leaves the distribution's Python
    where it was.
 
+4.10 Sparse 1.3 stalled on the wake-up run
+   With the eight-unit reservoir and the shielded column, macro_wakeup at
+   typical had not finished after 40 minutes in a clean-clone CI run, and a
+   60 ns cut of its deck run alone was still in the transient after 19 CPU
+   minutes. The same cut with ``.option klu`` took 100 s, 93 s of it in
+   device evaluation and 3.5 s in factorisation, so the time had gone into
+   ngspice's default Sparse 1.3 solver, most likely in the standby part of
+   the run, where the array's supply floats on its switch behind the 1 TOhm
+   shunts of note 4.8. Every whole-macro deck and column_read now select KLU
+   in gen_macro.py. Paired runs gave the same timepoints and the same
+   figures: macro_short at slow 3,905 points and 64 bits in 233 s against
+   363 s, column_read at slow 3.556 and 3.55 ns in 231 and 221 s against
+   498 and 363 s, and macro_wakeup at typical 13,852 points, 32 bits and
+   323.5 ns of READY margin in 620 s, against 1,247 s with the five-unit
+   reservoir. With the shunts of note 4.8 in place, KLU found column_read's
+   operating point at slow, -40 C. No bench uses ``.noise``, which KLU
+   breaks.
+
 5. Read timing
 ==============
 
