@@ -282,8 +282,14 @@ models.
    498 and 363 s, and macro_wakeup at typical 13,852 points, 32 bits and
    323.5 ns of READY margin in 620 s, against 1,247 s with the five-unit
    reservoir. With the shunts of note 4.8 in place, KLU found column_read's
-   operating point at slow, -40 C. No bench uses ``.noise``, which KLU
-   breaks.
+   operating point at slow, -40 C, and macro_short's at all five corners.
+   macro_wakeup, which starts in standby with VDDP floating on its switch,
+   found none at sf_cold (a singular matrix at floating cell and write
+   driver nodes, then NaN everywhere), where Sparse 1.3 had needed source
+   stepping. Other pivot thresholds or more gmin and source steps did
+   not help; a gmin of 1e-14 S in place of 1e-12 S gave the operating point
+   in 6 s, with VDDP at 0.19 V against 0.16 V from Sparse 1.3, and the deck
+   now sets it. No bench uses ``.noise``, which KLU breaks.
 
 5. Read timing
 ==============

@@ -122,9 +122,9 @@ from the plan, the specification and the change alone before it was built.
        must be ignored, READY, then a read of the stored word, a write and a
        read (project rows wakeup_function and wakeup_ready_after_rail), and
        ``make wakeup-corners`` at the other four corners
-       (doc/wakeup_corners.rst). Open: the rerun of slow, fast and sf_cold
-       with the final reservoir, and the sequencer's own bench and reset
-       test, which are not built yet.
+       (doc/wakeup_corners.rst, run E: both rows met at all four, READY
+       at least 162.8 ns after the rail). Open: the sequencer's own bench
+       and reset test, which are not built yet.
    * - R10
      - With PD high nothing can be written, so the leakage bench's cell states
        come from an operating point and may sit metastable, drawing
@@ -184,7 +184,9 @@ from the plan, the specification and the change alone before it was built.
      - blocks CI on two cores
      - The 512-count wake-up stays at typical in CI, with a 200 ps maximum
        step through its idle wait, and `make wakeup-corners` records the
-       other corners. column_read relaxes reltol to 1e-3.
+       other corners. column_read relaxes reltol to 1e-3, and the
+       whole-macro decks and column_read use the KLU solver (note 4.10 of
+       doc/design_notes.rst), which halved their CPU time.
      - The README's CPU table and CI's wall time, doc/wakeup_corners.rst.
    * - R15
      - Slow, code 3: a cell 3 sigma weak in threshold carries about half the

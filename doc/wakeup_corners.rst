@@ -10,7 +10,7 @@ macro_wakeup runs the whole macro with the product's sequencer (RTL through
 d_cosim, wake-up count 512) from standby: PD falls, RST_N rises 20 ns later,
 a write requested during the count must be ignored, READY rises, word 3 is
 read, written and read back. CI runs it at typical only, because one run
-costs about 20 CPU minutes. ``make wakeup-corners`` runs it at the other
+costs about 10 CPU minutes. ``make wakeup-corners`` runs it at the other
 four corners of the specification, from benches/wakeup_corners.toml, which
 doubles every time-out.
 
@@ -51,12 +51,77 @@ The runs were made on 2026-12-25, in this order.
      - as B
      - stopped after 45 CPU minutes at each corner with no figure, so that
        CI's own wake-up run beside it could finish within its time-out
+   * - D
+     - ``make wakeup-corners JOBS=3 WAKEUP_CORNERS=slow,fast,sf_cold``
+       (80-minute time-out), alone on the machine
+     - as B, with the KLU solver of note 4.10
+     - slow and fast ran and met both rows; sf_cold found no operating
+       point and gave no figure
+   * - E
+     - ``make wakeup-corners JOBS=4`` (80-minute time-out), alone on the
+       machine
+     - as D, with gmin 1e-14 S in the deck (note 4.10): the final design
+     - every corner ran and met both project rows
 
 Results
 =======
 
-The table gives every figure that the bench prints in run A, and in run B
-at fs_hot.
+The first table gives every figure that the bench prints in run E, the
+final design and deck. Runs D and E gave the same figures at slow and fast
+(the highest wordline before READY at slow read 41.536 mV in D and
+41.538 mV in E).
+
+.. list-table:: macro_wakeup, run E
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - sf_cold
+     - fs_hot
+   * - bits read correctly (of 32)
+     - 32
+     - 32
+     - 32
+     - 32
+   * - READY after RST_N, ns
+     - 639.85
+     - 639.81
+     - 639.84
+     - 639.83
+   * - rail settled within 5 mV, ns
+     - 497.03
+     - 238.88
+     - 364.24
+     - 360.01
+   * - READY after the rail has settled, ns
+     - 162.82
+     - 420.93
+     - 295.60
+     - 299.82
+   * - VDDP at READY, V
+     - 1.0798
+     - 1.3195
+     - 1.0798
+     - 1.0798
+   * - highest wordline before READY, mV
+     - 41.5
+     - 24.8
+     - 25.6
+     - 25.6
+   * - timepoints
+     - 13,846
+     - 13,857
+     - 13,869
+     - 13,802
+   * - analysis time, s (four runs side by side)
+     - 615
+     - 625
+     - 618
+     - 612
+
+The table below keeps the figures of the earlier runs A and B, which
+simulated the earlier designs named under Runs.
 
 .. list-table:: macro_wakeup, runs A and B
    :header-rows: 1
@@ -119,14 +184,10 @@ at fs_hot.
 Verdict
 =======
 
-Run A met both project rows at every corner, wakeup_function (all 32
-bits, the request made during the count ignored) and
-wakeup_ready_after_rail (READY at least 283 ns after the rail has settled,
-at slow). It predates the eight-unit reservoir of note 2.10, which settles
-the rail later: wlgen_startup at slow went from 376 to 493 ns, which would
-leave about 166 ns of margin there. That figure is an estimate from the
-generator's own bench, not a wake-up run. With the final design only
-fs_hot has run (299.8 ns of margin). The three other corners take more
-than 40 CPU minutes each when several whole-macro runs share the machine,
-so they stay open in signoff/pending as ``wakeup_corners`` until a run on
-an otherwise idle machine records them.
+Run E met both project rows at every corner with the final design:
+wakeup_function (all 32 bits, the write requested during the count
+ignored) and wakeup_ready_after_rail (READY at least 162.8 ns after the
+rail has settled, at slow, where the eight-unit reservoir settles the rail
+at 497 ns, against 376 ns with five units in run A). CI's own run covers
+typical. The wake-up rows are therefore met at all five corners of the
+specification, four of them in this record outside CI.
