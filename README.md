@@ -39,13 +39,12 @@ on VDDP behind the power switch, which PD opens.
 
 Every figure below comes from `signoff run signoff/bomreadguard.toml`
 within `.ci/run` on a clean clone on 2026-12-25, with the distribution's
-python3 first on PATH and an empty HOME. That run ended in SIGNOFF FAIL:
-every row met its limit or stands in signoff/pending, but macro_wakeup had
-not finished after its 40-minute time-out, because three more wake-up runs
-(`make wakeup-corners`) shared the machine with it. The bench's time-out is
-now 60 minutes. In an earlier `make test` of the same day, on the working
-tree with the five-unit reservoir, it took 20.8 CPU minutes and met both of
-its rows (32 bits, READY 402 ns after the rail at typical). The view column says what
+python3 first on PATH and an empty HOME. That run ended in SIGNOFF OPEN:
+every row that it measured met its limit except the stretch row of read
+access time (3.556 ns against 3.0 ns), which the specification prints and
+gates on nothing, and the rows whose parts are not built yet gave no value
+and stand in signoff/pending. The column and the generator configurations
+ended in SIGNOFF PASS. The view column says what
 each bench simulated: "extracted" marks a bench that contains the drawn
 column or the generator, which then runs on their capacitance-only
 extraction, with every other block on its schematic (hand-written SPICE
@@ -81,8 +80,8 @@ The project adds its own rows, in signoff/bomreadguard.toml.
 
 | figure | limit | worst | where | view | status |
 |---|---|---|---|---|---|
-| macro_wakeup bits read correctly after the wake-up count | at least 32 | no value (time-out) | typical | extracted | not measured in this run |
-| READY after the rail has settled within 5 mV | at least 0 ns | no value (time-out) | typical | extracted | not measured in this run |
+| macro_wakeup bits read correctly after the wake-up count | at least 32 | 32 | typical | extracted | met |
+| READY after the rail has settled within 5 mV | at least 0 ns | 323.5 ns | typical | extracted | met |
 | highest unselected wordline in column_read | at most 50 mV | 1.318 mV | slow 85 C | extracted | met |
 | bitline split at SAE, mean - 3 sigma, 50 samples | at least 80 mV | 126.3 mV | slow | extracted | met |
 | wordline to SAE in the single-read bench | at most 0.27 ns | 0.258 ns | slow | extracted | met |
@@ -98,12 +97,14 @@ generator's offset is one value per die that every cell of that die shares,
 so the samples treat it as independent from cell to cell where it is not;
 its spread is part of each sample's spread.
 
-CI's `make test` stopped at that verdict, so the waveform review and the
-layout runs below are from separate runs of the same circuits on the same
-day (`signoff sim ... macro_rw --corner typical`, `signoff run
-signoff/column.toml` and `signoff run signoff/wl_generator.toml`).
-scripts/wave_review.py reads the macro_rw waveforms of its run and
-checks one wordline at a time at the rail's level (largest error 4.9 mV,
+CI runs the wake-up bench at typical only. `make wakeup-corners` ran it
+at slow, fast, sf_cold and fs_hot on the same design, and both rows
+were met at all four (32 bits each, READY at least 162.8 ns after the rail,
+at slow); doc/wakeup_corners.rst gives every figure with its run.
+
+The waveform review and the layout runs below are from the same CI run
+(`make review` after the three configurations). scripts/wave_review.py
+reads the macro_rw waveforms of its run and checks one wordline at a time at the rail's level (largest error 4.9 mV,
 highest unselected wordline 23.4 mV), bitlines restored before each
 launch (0.1 mV below VDD at worst), SAE at least 0.53 ns after
 the wordline in every read, Q moving only in reads, and the rail's droop
@@ -123,7 +124,7 @@ layout/wl_generator.py, which place the kit's PCells and wire them, and
 against its schematic and a capacitance-only extraction, run by
 `signoff run signoff/column.toml` and `signoff run signoff/wl_generator.toml`,
 which also simulate each block alone at three corners. The table gives the
-results of the same run.
+results of the same CI run.
 
 | block | size | area | devices, ports | DRC (kit deck) | LVS | wiring extracted | block row |
 |---|---|---|---|---|---|---|---|
@@ -218,8 +219,9 @@ of column_read at slow, -40 C, on the extracted column, from the same run.
 Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners of the specification. The whole-macro decks (macro_rw, macro_short,
 macro_power, macro_leakage, macro_wakeup) are written by benches/gen_macro.py
-and committed with it. They save only the nodes that they measure and relax
-reltol to 1e-3. The function benches run the sequencer's RTL through d_cosim.
+and committed with it. They save only the nodes that they measure, relax
+reltol to 1e-3 and use ngspice's KLU solver (doc/design_notes.rst, note
+4.10). The function benches run the sequencer's RTL through d_cosim.
 The power, leakage and access benches run its gate-level netlist on the kit's
 standard cells, built by `make build` with Yosys and scripts/gl2spice.py. All
 whole-macro benches but macro_wakeup use a variant of the sequencer whose
@@ -234,12 +236,12 @@ runs in parallel).
 
 | bench | circuit | corners | timepoints | CPU time |
 |---|---|---|---|---|
-| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,245 | 35.0 min |
-| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,869 to 4,118 | 5.4 to 6.1 min each |
-| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 5.7 min |
-| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 1.1 min |
-| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | | did not finish in 40 min in this run (see below) |
-| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,674 | 8.3 and 6.0 min |
+| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,242 | 24.6 min |
+| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,862 to 4,125 | 3.4 to 3.7 min each |
+| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 3.7 min |
+| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.6 min |
+| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 13,852 | 9.6 min |
+| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,674 | 3.7 and 3.6 min |
 
 Two records are made outside CI, because each costs more than CI can carry.
 `make crossings` runs each block's shortest bench at the crossings of the
@@ -267,12 +269,10 @@ rule script on both layouts, `signoff run` on each configuration, and the
 waveform review. .ci/run installs python3-venv where it is missing, because
 the distribution's Python refuses pip installs, and needs nothing in HOME.
 
-The ngspice analyses of that CI run add up to 117 CPU minutes without
-macro_wakeup, which it stopped at 40 minutes and which took 20.8 minutes in
-the earlier `make test`, so a full run comes to about 138 CPU minutes, and
-two cores need a little over an hour. Its wall time is not printed, because
-`make test` stopped at the verdict. It ran from 16:18 to 17:10 on this
-machine's eight cores, with the three wake-up runs beside it.
+The ngspice analyses of that CI run (604 runs) add up to 91 CPU minutes,
+so two cores need about 46 minutes for them; macro_rw, the longest single
+run, takes 24.6. .ci/run printed a wall time of 1,533 s on this machine's
+eight cores, with nothing else running.
 
 ## 8. Documents
 
