@@ -186,7 +186,9 @@ from the plan, the specification and the change alone before it was built.
        step through its idle wait, and `make wakeup-corners` records the
        other corners. column_read relaxes reltol to 1e-3, and the
        whole-macro decks and column_read use the KLU solver (note 4.10 of
-       doc/design_notes.rst), which halved their CPU time.
+       doc/design_notes.rst), which cut their CPU time by 30 to 55%
+       (the paired runs of that note, and macro_rw from 35.0 to 24.6
+       minutes between two clean-clone CI runs).
      - The README's CPU table and CI's wall time, doc/wakeup_corners.rst.
    * - R15
      - Slow, code 3: a cell 3 sigma weak in threshold carries about half the
