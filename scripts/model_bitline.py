@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# model_bitline.py  bitline model against the extracted column
+# ------------------------------------------------------------------------
+"""Command bench of the bitline model at one corner.
+
+Block simulations give the model its parameters: the rail and the read
+devices (benches/model/bitline_devices.sp), the wordline waveform and the
+SAE time (benches/model/bitline_timing.sp), and the bitline capacitance as
+the extracted column's wire capacitors on BL plus an AC run of its devices.
+One read of the extracted column (benches/column_split.sp) is the reference.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import bitline  # noqa: E402
+import static_read  # noqa: E402
+
+DEVICES = ROOT / "benches" / "model" / "bitline_devices.sp"
+TIMING = ROOT / "benches" / "model" / "bitline_timing.sp"
+REFERENCE = ROOT / "benches" / "column_split.sp"
+COLUMN = "column"
+NET = "bl"
+AC_HZ = 1e6
+
+# Bias of the column's pins while BL discharges: precharge off, SAE low
+# (amplifier in reset), write driver off, every wordline low.
+PIN_BIAS = {"pre_n": "{vdd}", "sae": "0", "wden": "0", "latch": "0", "d": "0", "q": None,
+            "vdd": "{vdd}", "vddp": "{vdd}", "vss": "0"}
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A block run that gave no usable result."""
+
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+def absolute_includes(text):
+    return text.replace(".include benches/", f".include {ROOT}/benches/")
+
+
+def run(workdir, name, title, header, netlist, body):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"{title}\n{header}\n.include {netlist}\n{absolute_includes(body)}\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+                                timeout=600)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice took over 600 s") from None
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M):
+        raise BenchError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
+    return log
+
+
+def extracted_names(text, instance="xcol"):
+    """Probes into the column as the extraction names them (xcell15.q is xcell15_q)."""
+    return re.sub(rf"\b{instance}\.([\w.]+)", lambda match: f"{instance}." + match.group(1).replace(".", "_"), text)
+
+
+def split_deck(path):
+    lines = Path(path).read_text().splitlines()
+    return lines[0], "\n".join(lines[1:])
+
+
+def figures(log, names, source):
+    """Named values printed as 'name = number'; every name must be there."""
+    found = {}
+    for line in log.splitlines():
+        match = _FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{source}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_waveform(path):
+    """Time and voltage columns of an ngspice wrdata file."""
+    times, volts = [], []
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no waveform written") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path}:{number}: expected time and voltage, got {line!r}")
+        try:
+            times.append(float(words[0]))
+            volts.append(float(words[1]))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
+    if len(times) < 2:
+        raise BenchError(f"{path}: fewer than two samples")
+    return times, volts
+
+
+# ------------------------------------------------------------------------
+# Bitline load
+# ------------------------------------------------------------------------
+def load_deck(netlist, vdd_states):
+    """AC deck of the column's devices alone, BL driven, wire capacitors dropped.
+
+    The copy of the column gets BL and BLB as ports: BL carries the AC
+    source at VDD, BLB is held at VDD as in a read. vdd_states gives the
+    stored state of every row's BL-side node (True for high).
+    """
+    lines = bitline.subcircuit(netlist, COLUMN)
+    ports = lines[0].split()[2:]
+    body = [line for line in lines[1:-1] if not line.lower().startswith("c")]
+    deck = [f".subckt column_probe {' '.join(ports)} bl blb", *body, ".ends column_probe", ""]
+    nets = []
+    for port in ports:
+        if port.startswith("wl"):
+            nets.append("0")
+        elif port not in PIN_BIAS:
+            raise BenchError(f"column port {port} has no bias for the load run")
+        elif PIN_BIAS[port] is None:
+            nets.append(f"pin_{port}")
+            deck.append(f"c_{port} pin_{port} 0 10f")
+        else:
+            nets.append(f"pin_{port}")
+            deck.append(f"v_{port} pin_{port} 0 {PIN_BIAS[port]}")
+    deck += [f"xprobe {' '.join(nets)} bl blb column_probe",
+             "vbl  bl  0 dc {vdd} ac 1",
+             "vblb blb 0 dc {vdd}"]
+    for row, high in enumerate(vdd_states):
+        deck.append(f".nodeset v(xprobe.xcell{row}_q)={{{'vdd' if high else '0'}}}"
+                    f" v(xprobe.xcell{row}_qb)={{{'0' if high else 'vdd'}}}")
+    deck += ["", ".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+             f"let c_devices = -imag(i(vbl)) / (2 * pi * {AC_HZ:g})",
+             'echo "c_devices_f = $&c_devices"', ".endc", ".end"]
+    return "\n".join(deck)
+
+
+# ------------------------------------------------------------------------
+# Model against reference
+# ------------------------------------------------------------------------
+def error_pct(model, reference):
+    """Model error relative to the transistors, in per cent."""
+    if reference <= 0:
+        raise BenchError(f"the extracted column's split is {reference} mV, so no error can be taken")
+    return abs(model - reference) / reference * 100.0
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"model_bitline: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        netlist = Path(netlist_path).read_text()
+
+        # rail and devices
+        geometry = (f".param access_w={static_read.ACCESS_WL[0]}u access_l={static_read.ACCESS_WL[1]}u"
+                    f" pull_down_w={static_read.PULL_DOWN_WL[0]}u pull_down_l={static_read.PULL_DOWN_WL[1]}u")
+        title, body = split_deck(DEVICES)
+        log = run(workdir, "devices", title, header, netlist_path, geometry + "\n" + body)
+        names = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_drain",
+                 "i_pull_down_first", "i_pull_down_second")
+        point = figures(log, names, "devices")
+        access = bitline.fit_access(point["rail_v"], vdd, 0.15, 0.15, 0.3, point["i_top"], point["i_low_gate"],
+                                    point["i_raised_source"], point["i_low_drain"])
+        pull_down = bitline.fit_pull_down(vdd, 0.05, point["i_pull_down_first"], 0.15, point["i_pull_down_second"])
+        cell = bitline.Cell(access, pull_down)
+
+        # bitline capacitance
+        c_wire = bitline.wire_capacitance(netlist, COLUMN, NET)
+        rows = 16
+        states = [row % 2 == 0 for row in range(rows)]
+        log = run(workdir, "load", "bitline_load  capacitance of the bitline's devices", header, netlist_path,
+                  load_deck(netlist, states))
+        c_devices = figures(log, ("c_devices_f",), "load")["c_devices_f"]
+        c_bitline = c_wire + c_devices
+
+        # wordline and SAE
+        c_wl = bitline.wire_capacitance(netlist, COLUMN, "wl15")
+        c_sae = bitline.wire_capacitance(netlist, COLUMN, "sae")
+        title, body = split_deck(TIMING)
+        wires = f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
+        log = run(workdir, "timing", title, header, netlist_path, wires + body)
+        edges = figures(log, ("t_wordline_s", "t_sense_s"), "timing")
+        times, volts = read_waveform(workdir / "wordline.txt")
+        start = max(index for index, t in enumerate(times) if t <= edges["t_wordline_s"] - 50e-12)
+        times, volts = times[start:], volts[start:]
+
+        model_mv = 1000.0 * bitline.bitline_differential(cell, c_bitline, times, volts, edges["t_sense_s"], vdd)
+
+        # reference read of the extracted column
+        title, body = split_deck(REFERENCE)
+        log = run(workdir, "reference", title, header, netlist_path, extracted_names(body))
+        reference = figures(log, ("split_mv", "t_wl_to_sae_ns"), "reference")
+        error = error_pct(model_mv, reference["split_mv"])
+    except (bitline.ModelError, BenchError, OSError, ValueError) as error:
+        print(f"model_bitline: {error}", file=sys.stderr)
+        return 1
+
+    print(f"rail_v = {point['rail_v']:.5f}")
+    print(f"access_beta_ua_v2 = {access.beta * 1e6:.3f}")
+    print(f"access_vt0_v = {access.vt0:.4f}")
+    print(f"access_gamma = {access.gamma:.4f}")
+    print(f"read_current_ua = {bitline.read_current(cell, point['rail_v'], vdd, vdd) * 1e6:.3f}")
+    print(f"c_bitline_ff = {c_bitline * 1e15:.3f}")
+    print(f"c_wire_ff = {c_wire * 1e15:.3f}")
+    print(f"t_wordline_to_sense_ns = {(edges['t_sense_s'] - edges['t_wordline_s']) * 1e9:.4f}")
+    print(f"bl_diff_model_mv = {model_mv:.2f}")
+    print(f"bl_diff_extracted_mv = {reference['split_mv']:.2f}")
+    print(f"bl_diff_error_pct = {error:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
