@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all venv build layout benches sim demo trim-record crossings wakeup-corners review plots test clean
+.PHONY: all venv build layout benches sim demo devices trim-record crossings wakeup-corners review plots test clean
 
 all: build
 
@@ -77,6 +77,12 @@ demo: build
 trim-record: build
 	signoff sim $(CONFIG) trim_search --corner typical
 	cp build/signoff/bomreadguard.sim.trim_search/spec/trim_search/typical/trim_record.rst doc/trim_record.rst
+
+# Square-law fit of the cell devices at every corner, for the static read model
+devices: build
+	signoff sim $(CONFIG) device_fit --corner typical,slow,fast,sf_cold,fs_hot --samples 0 \
+	  --out build/signoff/devices
+	$(PYTHON) scripts/device_table.py build/signoff/devices/spec/device_fit model/devices.toml
 
 # ---------------------------------------------------------------- records outside CI
 # Each run prints every figure, failures too, into build/records/, and the
