@@ -291,6 +291,32 @@ models.
    in 6 s, with VDDP at 0.19 V against 0.16 V from Sparse 1.3, and the deck
    now sets it. No bench uses ``.noise``, which KLU breaks.
 
+4.11 Pull-down fit out of its range
+   The bitline model's first run at slow found no low node and gave a read
+   current of zero. The pull-down's linear constants are fitted at 0.05 and
+   0.15 V across it, where velocity saturation makes the fitted threshold
+   0.86 V at slow, so the fitted current peaks at 0.22 V and falls to zero
+   above it, while the search ran up to the rail. The search for the low
+   node now stays below the fitted peak, where the balance has one root, and
+   the model gave 212.3 mV against the extracted column's 206.8 mV.
+
+4.12 Probes of the drawn column in a command bench
+   The reference read of model_bitline first stopped on ``.ic
+   v(xcol.xcell15.q)``, because a command bench gets the extracted column
+   as it is and signoff renames such probes only in decks that it runs
+   itself. scripts/model_bitline.py now writes them as the extraction names
+   the nets (``xcol.xcell15_q``).
+
+4.13 A planted cell fault that LVS still matches
+   The first choice of the model's planted fault, the access device at the
+   pull-down's 0.15 um, broke LVS in the column (its gate no longer reached
+   the wordline's poly) and DRC, and so did 0.20 and 0.22 um, because the
+   cell's poly is drawn for 0.30 um. A longer access device (0.14 to
+   0.16 um) still matched, but raised the read current through the kit's
+   reverse short-channel effect, which moved the split the wrong way. An
+   access device twice as wide matches LVS, so access_width_slip uses it;
+   the kit's DRC deck flags its spacing to the N-well and in Metal1.
+
 5. Read timing
 ==============
 
