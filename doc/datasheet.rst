@@ -1,0 +1,280 @@
+.. ------------------------------------------------------------------------
+.. datasheet.rst  bomreadguard 16 x 16 SRAM macro datasheet
+.. ------------------------------------------------------------------------
+
+===========================================
+bomreadguard 16-word x 16-bit SRAM macro
+===========================================
+
+1. Description
+==============
+
+bomreadguard is a single-port 6T SRAM macro of 16 words of 16 bits on IHP
+SG13G2 with sg13_lv devices at 1.2 V. It serves as the line buffer of an
+image-sensor readout chip. One word is one row, so every cell on an open
+wordline is read or written and no cell is half-selected.
+
+The bit cell is kept near its minimum cell ratio (pull-down to access W/L
+0.5), which saves area and bitline load. Read stability comes from a
+wordline underdrive instead: the wordline drivers run from a rail VWL below
+VDD, set by a diode-connected replica of the access device, an rppd ladder
+with a 3-bit trim and a two-stage Miller buffer with a cap_cmim reservoir.
+The underdrive follows the access device's threshold, so it grows in the
+cold, where read disturb is worst. The trim code is chosen once on the
+typical die at 27 C and held at every corner.
+
+A sequencer places precharge, wordline, sense enable and write enable on
+eight edges of an 800 MHz clock, so one access takes 10 ns (100 MHz).
+
+The diagram shows the signal flow of one access.
+
+.. code-block:: text
+
+    CLK 800 MHz --> sequencer --> LATCH PRE_N WLEN_N SAE WDEN, READY
+    CS WE RST_N -->     |                       |
+    A[3:0] ------------------------------> row_decoder (input latch, NAND-NOR,
+    IBIAS 10 uA --> wl_generator --VWL-->   VDDP inverter, driver on VWL) --WL[15:0]-->
+    TRIM[2:0]   -->  (replica, rppd ladder,                          16 x column --> Q[15:0]
+    PD          -->   Miller buffer, cmim)  D[15:0] --> (16 bitcells, precharge,
+                                                         sense_amp, write_driver)
+    PD --> power_switch (long PMOS header): VDD --> VDDP
+
+The array, the precharge devices and the generator sit on VDD. The decoder,
+sense amplifiers, latches, write drivers, phase buffers and the sequencer
+sit on VDDP behind the power switch, which PD opens.
+
+2. Pins
+=======
+
+The macro cell ``bomreadguard`` (cells/bomreadguard.spice) has the following
+pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, -40 to 85 C
+   * - CLK
+     - in
+     - 800 MHz clock, eight periods make one macro cycle, high for 0.60 to 0.65 ns
+   * - RST_N
+     - in
+     - sequencer reset, active low
+   * - CS
+     - in
+     - cycle request, sampled at every rising CLK edge while the sequencer is
+       idle and READY is high
+   * - WE
+     - in
+     - write when high, sampled with CS
+   * - A[3:0]
+     - in
+     - word address, latched on the launching edge
+   * - D[15:0]
+     - in
+     - write data, latched on the launching edge
+   * - Q[15:0]
+     - out
+     - read data, held until the next read, not valid while PD is high
+   * - READY
+     - out
+     - high once the wake-up count has run after reset, requests are ignored
+       while low
+   * - TRIM[2:0]
+     - in
+     - underdrive code, static, 0 is the least underdrive
+   * - PD
+     - in
+     - standby, active high
+   * - IBIAS
+     - in
+     - 10 uA bias current sunk by the generator
+
+CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit, about
+17 fF. Its charge comes from the clock's driver and is not part of the power
+figure (about 19 uW at 800 MHz and 1.2 V).
+
+3. Operation and timing
+=======================
+
+3.1 Macro cycle
+---------------
+
+A macro cycle starts at the first rising CLK edge at which the sequencer is
+idle and CS is high. A cycle requested at the edge that ends the previous one
+runs back to back with it. The table gives the phases of each step, numbered
+by the rising edge that starts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - read
+     - write
+   * - 0
+     - LATCH low (A and D held), PRE_N high
+     - same
+   * - 1
+     - WLEN_N low, then SAE high at the falling CLK edge and WLEN_N high with it
+     - WLEN_N low, WDEN high
+   * - 2
+     -
+     -
+   * - 3
+     -
+     - WLEN_N high
+   * - 4
+     - SAE low, Q held by the latch
+     - WDEN low
+   * - 5 to 7
+     - PRE_N low, LATCH high
+     - same
+
+3.2 Timing rules
+----------------
+
+SAE is clocked by the falling CLK edge in step 1, so the time from the
+wordline to SAE depends on how long CLK is high. The benches run CLK high
+for 0.65 ns, where SAE comes latest, and the single-read mismatch bench
+places SAE at least 0.05 ns closer to the wordline than the macro does,
+which covers a high time down to 0.60 ns. The table gives the rules that the
+benches run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - CLK high time
+     - 0.60 to 0.65 ns
+   * - CS setup before the launching edge, and low at the edge before it
+     - 0.6 ns
+   * - A, D and WE setup before the launching edge
+     - 2.5 ns
+   * - A, D and WE hold after the launching edge
+     - 7.5 ns
+   * - PD changes
+     - only while no cycle is in progress
+   * - RST_N
+     - low while PD is high, and for at least 20 ns after PD falls
+   * - wake-up count after RST_N rises
+     - 512 clock periods (640 ns)
+
+3.3 Read access path
+--------------------
+
+Read access time runs from the 50% point of the launching CLK edge to the
+50% point of Q, on the critical column at the far end of the wordline and
+of the SAE line. The table gives the path of column_read at slow, -40 C, on
+the extracted column, from the run named in section 4.
+
+.. include:: datasheet_access.rst
+
+4. Electrical characteristics
+=============================
+
+.. include:: datasheet_run.rst
+
+.. include:: datasheet_characteristics.rst
+
+Every figure above comes from ngspice on the kit's PSP models, with the
+critical column and the generator from their capacitance-only extraction
+and every other block from its hand-written schematic with junction areas
+and estimated wire loads. signoff's own lines call every simulated figure
+"on the schematic"; the view column says what each bench simulated. The
+model row compares the behavioural bitline model with the extracted column.
+The logic rows come from the sequencer's RTL in Icarus and from its routed
+layout in OpenROAD.
+
+The two mismatch rows run 50 samples with fixed seeds at each corner. Each
+sample draws the mismatch of every device in the bench, the generator's
+included. On silicon the generator's offset is one value a die, which every
+cell of that die shares, so the samples treat it as independent from cell
+to cell where it is not.
+
+5. Read assist and trim
+=======================
+
+The generator sets the underdrive U = VDD - VWL = (a0 + k da) V_REP for
+code k, where V_REP is the drop of a diode-connected copy of the access
+device at 10 uA with its source raised by the body effect. V_REP rises
+in the cold and at the slow corner, so the underdrive grows where read
+disturb is worst. The rail moves by 15 to 35 mV a code at every corner and
+is monotonic over all eight codes (rows trim_step_min and trim_step_max).
+The plot shows VWL against the code at each corner.
+
+.. image:: plot_trim_rail.png
+
+The butterfly below is the read of the cell at fast, where the read margin
+is smallest, with the wordline at the trimmed rail and at VDD.
+
+.. image:: plot_butterfly.png
+
+The read Vmin sweep lowers the supply from 1.32 V with the wordline at the
+generator's rail and the bitlines high, each point starting from the last.
+
+.. image:: plot_vmin.png
+
+The code is chosen by the behavioural model (model/margins.py) from block
+simulations of the typical die: the code whose smallest of RSNM/90 mV and
+WM/100 mV over -40 to 85 C and 1.08 to 1.32 V is largest. doc/trim_record.rst
+gives the model's margins of all eight codes and the run that made them,
+and doc/access_trim_record.rst gives the split at SAE and the access time
+over the trim range at slow. benches/lib/trim.spice holds the code that
+every bench reads.
+
+6. Standby and wake-up
+======================
+
+With PD high, the power switch cuts VDDP, the generator's bias switch opens
+IBIAS, VWL is clamped to VSS, and the phase lines decay low, so the
+precharge devices hold the bitlines at VDD and every wordline driver has
+both rails at ground. The cells keep their data on VDD. Q is not valid in
+standby. The standby row counts the current of VDD and IBIAS together over
+256 bits at fast, 1.32 V, 85 C.
+
+After PD falls, RST_N must stay low for at least 20 ns. The wake-up count
+then runs for 512 clock periods, and READY rises only after the rail has
+settled within 5 mV of its idle level (project row
+wakeup_ready_after_rail). Requests while READY is low are ignored. CI runs
+the whole-macro wake-up at typical. doc/wakeup_corners.rst records it at
+the other four corners, made by ``make wakeup-corners``.
+
+7. Layout
+=========
+
+The critical column (sixteen cells, precharge, sense amplifier, write
+driver) and the generator are drawn by layout/column.py and
+layout/wl_generator.py from the kit's PCells. Both are free of DRC errors
+in the kit's deck, match their schematics in LVS, and are extracted with
+capacitance only. The table gives their size.
+
+.. include:: datasheet_layout.rst
+
+scripts/ihp_rules.py checks two of the kit's rules on both layouts in CI:
+LU.b (every part of an N+ area outside NWell within 20 um of a substrate
+tie) and the wide-metal spacing on Metal1 to Metal5 and TopMetal2.
+
+.. image:: column_layout.png
+
+.. image:: wl_generator_layout.png
+
+8. Not characterised
+====================
+
+The following are not characterised and are not covered by any row.
+
+* Setup and hold of CS, WE, A and D. The rules of section 3.2 are those that
+  the benches run, not measured limits.
+* The fifteen other columns, the decoder, the power switch and the
+  sequencer's cells are not drawn, so their wiring is estimated.
+* Noise. ngspice has no periodic noise analysis and its devices are silent
+  in transient. The sense offset is a mismatch figure only.
+* Wake-up at slow, fast, sf_cold and fs_hot runs outside CI only
+  (doc/wakeup_corners.rst).
+* Read access at the stretch limit of 3.0 ns is not met (section 4).
+* Q is loaded with 10 fF in every bench.

@@ -16,24 +16,12 @@ and every bench that contains them simulates their extracted netlists. The
 decoder, the power switch, the other fifteen columns and the sequencer are
 simulated from their schematics and the sequencer's gate-level netlist.
 
-## 1. Block diagram
+## 1. Datasheet
 
-The diagram shows the signal flow of one access.
-
-```
- CLK 800 MHz --> sequencer (SystemVerilog) --> LATCH PRE_N WLEN_N SAE WDEN, READY
- CS WE RST_N -->      |                          |
- A[3:0] ---------------------------> row_decoder (input latch, NAND-NOR, VDDP inverter,
- IBIAS 10 uA --> wl_generator --VWL-->             driver inverter on VWL) --WL[15:0]-->
- TRIM[2:0]   -->  (replica, rppd ladder,                                    16 x column --> Q[15:0]
- PD          -->   Miller buffer, cmim)     D[15:0] --> (16 bitcells, precharge, sense_amp,
-                                                         write_driver with data latch)
- PD --> power_switch (long PMOS header): VDD --> VDDP for decoder, sense, write, Q and logic
-```
-
-The array, the precharge devices and the generator sit on VDD. The decoder,
-sense amplifiers, latches, write drivers, phase buffers and the sequencer sit
-on VDDP behind the power switch, which PD opens.
+doc/datasheet.rst is the macro's datasheet: description and block diagram,
+pins, operation and timing rules, electrical characteristics at each corner,
+read assist and trim, standby and wake-up, layout, and what is not
+characterised.
 
 ## 2. Results
 
@@ -139,82 +127,7 @@ plots are drawn by scripts/plot_layout.py.
 ![column layout](doc/column_layout.png)
 ![generator layout](doc/wl_generator_layout.png)
 
-## 4. Pins
-
-The macro cell `bomreadguard` has the following pins.
-
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
-| CLK | in | 800 MHz clock, eight periods make one macro cycle, high for 0.60 to 0.65 ns |
-| RST_N | in | sequencer reset, active low |
-| CS | in | cycle request, sampled at every rising CLK edge while the sequencer is idle and READY is high |
-| WE | in | write when high, sampled with CS |
-| A[3:0] | in | word address, latched on the launching edge |
-| D[15:0] | in | write data, latched on the launching edge |
-| Q[15:0] | out | read data, held until the next read, not valid while PD is high |
-| READY | out | high once the wake-up count has run after reset, requests are ignored while low |
-| TRIM[2:0] | in | underdrive code, static, 0 is the least underdrive |
-| PD | in | standby, active high |
-| IBIAS | in | 10 uA bias current sunk by the generator |
-
-CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit, about
-17 fF. Its charge comes from the clock's driver and is not part of the power
-figure (about 19 uW at 800 MHz and 1.2 V).
-
-## 5. Operation
-
-A macro cycle starts at the first rising CLK edge at which the sequencer is
-idle and CS is high. A cycle requested at the edge that ends the previous one
-runs back to back with it. The table gives the phases of each step, numbered
-by the rising edge that starts it.
-
-| step | read | write |
-|---|---|---|
-| 0 | LATCH low (A and D held), PRE_N high | same |
-| 1 | WLEN_N low, then SAE high at the falling CLK edge and WLEN_N high with it | WLEN_N low, WDEN high |
-| 2 | | |
-| 3 | | WLEN_N high |
-| 4 | SAE low, Q held by the latch | WDEN low |
-| 5 to 7 | PRE_N low, LATCH high | same |
-
-SAE is clocked by the falling CLK edge in step 1, so the time from the
-wordline to SAE depends on how long CLK is high. The benches run CLK high for
-0.65 ns, where SAE comes latest, and the single-read mismatch bench places SAE at
-least 0.05 ns closer to the wordline than the macro does, which covers a high time
-down to 0.60 ns. The rules below are those that the benches run. Setup and
-hold are not characterised yet.
-
-| rule | value |
-|---|---|
-| CLK high time | 0.60 to 0.65 ns |
-| CS setup before the launching edge, and low at the edge before it | 0.6 ns |
-| A, D and WE setup before the launching edge | 2.5 ns |
-| A, D and WE hold after the launching edge | 7.5 ns |
-| PD changes | only while no cycle is in progress |
-| RST_N | low while PD is high, and for at least 20 ns after PD falls |
-| wake-up count after RST_N rises | 512 clock periods (640 ns) |
-
-The counter's flip-flops take CLK directly and hold their state at idle, so
-an idle macro with CLK running draws about 63 uW in the sequencer (the
-sequencer alone at typical, note 3.10 of doc/design_notes.rst). Stopping CLK
-or raising PD removes it.
-
-TRIM is set to code 3 (doc/trim_record.rst gives the search that chose it).
-
-### Read access path
-
-The access time runs from the launching edge to Q. The table gives the path
-of column_read at slow, -40 C, on the extracted column, from the same run.
-
-| point | from the launching edge, ns | segment, ns |
-|---|---|---|
-| step 1 edge (counter, WLEN_N NAND and buffer, row NOR, driver) to wordline 50% | 2.188 | 0.938 |
-| CLK falls in step 1 (CLK high 0.65 ns) | 1.900 | |
-| SAE 50% (NOR3 sense clock, sense flop, SAE buffer into 16 columns) | 2.754 | 0.854 after CLK falls, 0.566 after the wordline |
-| Q 50% (sense amplifier, latch, Q driver into 10 fF) | 3.556 | 0.802 |
-
-## 6. Benches
+## 4. Benches
 
 Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners of the specification. The whole-macro decks (macro_rw, macro_short,
@@ -248,7 +161,7 @@ Two records are made outside CI, because each costs more than CI can carry.
 corner ranges (doc/crossings.rst), and `make wakeup-corners` runs
 macro_wakeup at slow, fast, sf_cold and fs_hot (doc/wakeup_corners.rst).
 
-## 7. Use
+## 5. Use
 
 `signoff` is a tool that the project needs: it runs every bench at its
 corners and judges each figure against the specification's limits in
@@ -274,7 +187,7 @@ so two cores need about 46 minutes for them; macro_rw, the longest single
 run, takes 24.6. .ci/run printed a wall time of 1,533 s on this machine's
 eight cores, with nothing else running.
 
-## 8. Documents
+## 6. Documents
 
 The documents below hold the design's records.
 
