@@ -102,18 +102,23 @@ wakeup-corners: build
 	  -j $(JOBS) --out build/signoff/wakeup_corners > build/records/wakeup_corners.log 2>&1; \
 	  status=$$?; cat build/records/wakeup_corners.log; exit $$status
 
-# ---------------------------------------------------------------- waveforms
-# The review reads the macro_rw probes of the last whole run; `make plots`
-# also draws them into doc/ (typical), with both layouts.
-RW_WAVE := build/signoff/bomreadguard/spec/macro_rw/typical/macro_rw_wave.txt
+# ---------------------------------------------------------------- waveforms and plots
+# The review reads the macro_rw probes of the last whole run. `make plots`
+# draws them into doc/ (typical) with both layouts and the datasheet's curves
+# from the same run's folders. It adds matplotlib to the venv, which CI
+# never installs.
+RUNS    := build/signoff/bomreadguard/spec
+RW_WAVE := $(RUNS)/macro_rw/typical/macro_rw_wave.txt
 
 review:
 	$(PYTHON) scripts/wave_review.py $(RW_WAVE)
 
-plots: layout
-	$(PYTHON) scripts/wave_review.py $(RW_WAVE) --plot doc/macro_rw_wave.png
-	$(PYTHON) scripts/plot_layout.py build/gds/column.gds doc/column_layout.png --title "critical column" --width 320
-	$(PYTHON) scripts/plot_layout.py build/gds/wl_generator.gds doc/wl_generator_layout.png --title "wordline rail generator" --width 900
+plots: venv layout
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python scripts/wave_review.py $(RW_WAVE) --plot doc/macro_rw_wave.png
+	$(VENV)/bin/python scripts/plot_datasheet.py --runs $(RUNS) --out doc
+	$(VENV)/bin/python scripts/plot_layout.py build/gds/column.gds doc/column_layout.png --title "critical column" --width 320
+	$(VENV)/bin/python scripts/plot_layout.py build/gds/wl_generator.gds doc/wl_generator_layout.png --title "wordline rail generator" --width 900
 
 test: build
 	$(PYTHON) -m pytest -q model tests

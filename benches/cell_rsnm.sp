@@ -12,7 +12,11 @@ xtrim   trim0 trim1 trim2 trim_pins
 rpd     pd    0 10k
 xgen    ibias trim0 trim1 trim2 pd vwl vdd 0 wl_generator
 rwl_in  wl_in 0 10k
-xdriver wl_in wl vwl 0 wl_driver
+xdriver wl_in wl_rail vwl 0 wl_driver
+
+* 0 V during the measure. The comparison sweep raises it by the underdrive,
+* so the wordline sits at VDD (the access gates draw no DC current).
+vlift   wl wl_rail 0
 
 * ---------------------------------------------------------------- half-cells
 * The loop is opened and each input is placed on the rotated axis, so one
@@ -27,7 +31,7 @@ bright  right_in 0 v = v(right_out) - 1.41421356*v(u)
 * square that fits between them at this u
 bgap    gap 0 v = (v(left_in) + v(left_out) - v(right_in) - v(right_out))/2
 
-.save v(u) v(gap) v(vwl) v(wl)
+.save v(u) v(gap) v(vwl) v(wl) v(left_in) v(left_out) v(right_in) v(right_out)
 .csparam vdd_value = {vdd}
 
 * ---------------------------------------------------------------- measure
@@ -35,6 +39,9 @@ bgap    gap 0 v = (v(left_in) + v(left_out) - v(right_in) - v(right_out))/2
 let u_top = vdd_value/1.41421356
 let u_bottom = -u_top
 dc vu $&u_bottom $&u_top 0.002
+set wr_singlescale
+set wr_vecnames
+wrdata cell_rsnm_butterfly.txt v(left_in) v(left_out) v(right_in) v(right_out) v(wl)
 
 * Both lobes lie between the outer two sign changes of the gap. The stretches
 * outside them are curve extensions beyond the rails and must not be counted.
@@ -56,6 +63,18 @@ let rsnm_mv = 1000*(lobe_high*(lobe_high lt lobe_low) + lobe_low*(lobe_high ge l
 let wordline = v(wl)[0]
 echo "wordline at $&wordline V, lobes $&lobe_high V and $&lobe_low V"
 echo "rsnm_mv = $&rsnm_mv"
+
+* ---------------------------------------------------------------- comparison
+* The same butterfly with the wordline at VDD, for the datasheet. It prints
+* no figure. Mismatch samples skip it to save CPU time. Their two lobes
+* differ by millivolts, while those of the nominal cell agree within a few
+* microvolts.
+if abs(lobe_high - lobe_low) lt 1e-4
+  let lift = vdd_value - wordline
+  alter vlift dc = $&lift
+  dc vu $&u_bottom $&u_top 0.01
+  wrdata cell_rsnm_butterfly_vdd.txt v(left_in) v(left_out) v(right_in) v(right_out) v(wl)
+end
 rusage time
 .endc
 

@@ -31,6 +31,9 @@ bblb    blb 0 v = v(vdd)*min(1, 2*abs(0.5 - v(s)))
 * ---------------------------------------------------------------- measure
 .control
 dc vsweep 0 1.92 0.005
+set wr_singlescale
+set wr_vecnames
+wrdata cell_vmin_sweep.txt v(vdd) v(vwl) v(xgen.tap) v(xcell.q) v(xcell.qb)
 
 * A point counts while the cell keeps q = 1 by half the supply and the
 * rail follows its tap within 10 mV. The first point that fails ends the run.

@@ -400,6 +400,11 @@ xtrim trim0 trim1 trim2 trim_pins
     _, fall_q = window(fall_read, -0.3, SAMPLE)
     unselected = "\n".join(f"let level = vecmax(v(wl{row})[{first},{last}])\nlet highest = highest + (level - highest) * (level gt highest)"
                             for row in range(WORDS - 1))
+    wave_a, wave_b = window(rise_read, -0.5, SAMPLE)
+    wave = {"clk": "v(clk)", f"wl{word}": f"v(wl{word})", "vwl": rail, "bl": "v(xcritical.bl)",
+            "blb": "v(xcritical.blb)", "sae": "v(sae)", "q15": "v(q15)"}
+    wave_slices = "\n".join(f"let wave_{name} = {vector}[{wave_a},{wave_b}]" for name, vector in wave.items())
+    wave_copies = "\n".join(f"let {name} = {{$wave_plot}}.wave_{name}" for name in wave)
     checks_q = []
     for index in reads:
         at = grid(launch_time(index) + SAMPLE)
@@ -453,6 +458,19 @@ echo "wl_unselected_max_mv = $&highest_mv"
 let bits = 0
 {chr(10).join(checks_q)}
 echo "bits_correct = $&bits"
+
+* ---------------------------------------------------------------- read waveform
+* The timed read (Q rising) for the datasheet, time from its launching edge
+let wave_time = (time[{wave_a},{wave_b}] - time[clock_rise])
+{wave_slices}
+set wave_plot = $curplot
+setplot new
+let time = {{$wave_plot}}.wave_time
+{wave_copies}
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata column_read_wave.txt {" ".join(wave)}
 .endc
 .end
 """

@@ -58,5 +58,15 @@ echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"
 echo "rail_offset_mv = $&offset"
 echo "static_ua = $&static"
+
+* ---------------------------------------------------------------- rail table
+setplot new
+let code = vector(8)
+let vwl = rail
+let vwl_tap = tap
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata wlgen_trim_rail.txt vwl vwl_tap
 .endc
 .end
