@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all venv build layout benches sim demo devices trim-record crossings wakeup-corners review plots test clean
+.PHONY: all venv build layout benches sim demo devices trim-record crossings wakeup-corners review plots datasheet test clean
 
 all: build
 
@@ -125,6 +125,13 @@ plots: venv layout
 	$(VENV)/bin/python scripts/plot_datasheet.py --runs $(RUNS) --out doc
 	$(VENV)/bin/python scripts/plot_layout.py build/gds/column.gds doc/column_layout.png --title "critical column" --width 320
 	$(VENV)/bin/python scripts/plot_layout.py build/gds/wl_generator.gds doc/wl_generator_layout.png --title "wordline rail generator" --width 900
+
+# The datasheet's characteristics tables, from the last whole run
+DATASHEET_RUN ?= the last signoff run in build/signoff/bomreadguard
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/bomreadguard/spec doc/datasheet_characteristics.rst \
+	  --run "$(DATASHEET_RUN)"
 
 test: build
 	$(PYTHON) -m pytest -q model tests

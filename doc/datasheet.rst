@@ -174,6 +174,10 @@ the extracted column, from the run named in section 4.
 
 .. include:: datasheet_access.rst
 
+The plot shows that read on the extracted column.
+
+.. image:: column_read_wave.png
+
 4. Electrical characteristics
 =============================
 
@@ -207,17 +211,17 @@ disturb is worst. The rail moves by 15 to 35 mV a code at every corner and
 is monotonic over all eight codes (rows trim_step_min and trim_step_max).
 The plot shows VWL against the code at each corner.
 
-.. image:: plot_trim_rail.png
+.. image:: vwl_trim.png
 
 The butterfly below is the read of the cell at fast, where the read margin
 is smallest, with the wordline at the trimmed rail and at VDD.
 
-.. image:: plot_butterfly.png
+.. image:: rsnm_butterfly.png
 
 The read Vmin sweep lowers the supply from 1.32 V with the wordline at the
 generator's rail and the bitlines high, each point starting from the last.
 
-.. image:: plot_vmin.png
+.. image:: vmin_sweep.png
 
 The code is chosen by the behavioural model (model/margins.py) from block
 simulations of the typical die: the code whose smallest of RSNM/90 mV and
