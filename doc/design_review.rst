@@ -123,8 +123,11 @@ from the plan, the specification and the change alone before it was built.
        read (project rows wakeup_function and wakeup_ready_after_rail), and
        ``make wakeup-corners`` at the other four corners
        (doc/wakeup_corners.rst, run E: both rows met at all four, READY
-       at least 162.8 ns after the rail). Open: the sequencer's own bench
-       and reset test, which are not built yet.
+       at least 162.8 ns after the rail), and sequencer_sim, the
+       sequencer's self-checking Icarus bench, which requests reads and
+       writes at every step of the count and after it, and PD and RST_N
+       between cycles, and counts unknown outputs after reset (rows
+       logic_bench_failures, logic_bench_cycles and logic_reset_unknowns).
    * - R10
      - With PD high nothing can be written, so the leakage bench's cell states
        come from an operating point and may sit metastable, drawing
@@ -190,6 +193,8 @@ from the plan, the specification and the change alone before it was built.
        (the paired runs of that note, and macro_rw from 35.0 to 24.6
        minutes between two clean-clone CI runs).
      - The README's CPU table and CI's wall time, doc/wakeup_corners.rst.
+       model_bitline simulates one read of the extracted slice (column_split's
+       deck) and its block runs, about 10 CPU seconds a corner.
    * - R15
      - Slow, code 3: a cell 3 sigma weak in threshold carries about half the
        read current, under 50 mV of split 0.15 ns after the wordline against
