@@ -72,13 +72,29 @@ module sequencer #(
     output logic ready
 );
     localparam int WAKE_WIDTH = 11;
-    localparam logic [WAKE_WIDTH-1:0] WAKE_LAST = WAKE_WIDTH'(WAKE_CYCLES - 1);
+
+    // Wake-up state
+    // An 11-bit XNOR shift register (x^11 + x^9 + 1, period 2047) counts the
+    // clock periods, because a binary increment at 800 MHz missed setup at
+    // the slow Liberty corner. It starts from zero. The match flop sets on
+    // the edge after the register holds its state of WAKE_CYCLES - 2 shifts,
+    // and READY on the next, the WAKE_CYCLES-th edge since reset.
+    function automatic logic [WAKE_WIDTH-1:0] wake_state(int steps);
+        logic [WAKE_WIDTH-1:0] state;
+        state = '0;
+        for (int step = 0; step < steps; step++)
+            state = {state[WAKE_WIDTH-2:0], ~(state[10] ^ state[8])};
+        return state;
+    endfunction
+
+    localparam logic [WAKE_WIDTH-1:0] WAKE_LAST = wake_state(WAKE_CYCLES - 2);
 
     logic       reset_n;
     logic       s3, s2, s1, s0;
     logic [3:0] step;
     logic       write;
     logic [WAKE_WIDTH-1:0] wake_count;
+    logic       wake_match;
     logic       idle, launch, running;
     logic       wake_clk;
     logic       step2_n, sense_clk, sense, wordline_allowed;
@@ -127,10 +143,12 @@ module sequencer #(
     always_ff @(posedge wake_clk or negedge reset_n)
         if (!reset_n) begin
             wake_count <= '0;
+            wake_match <= 1'b0;
             ready      <= 1'b0;
         end else begin
-            wake_count <= wake_count + 1'b1;
-            if (wake_count == WAKE_LAST) ready <= 1'b1;
+            wake_count <= {wake_count[WAKE_WIDTH-2:0], ~(wake_count[10] ^ wake_count[8])};
+            wake_match <= wake_count == WAKE_LAST;
+            if (wake_match) ready <= 1'b1;
         end
 
     // Sense enable

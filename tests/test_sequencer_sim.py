@@ -75,7 +75,7 @@ def test_sense_on_rising_edge_fails(tmp_path):
 
 
 def test_ready_one_edge_early_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, "wake_count == WAKE_LAST)", "wake_count == WAKE_LAST - 1)")
+    rtl = changed_rtl(tmp_path, "if (wake_match) ready", "if (wake_count == WAKE_LAST) ready")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
