@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all venv build layout benches sim demo trim-record crossings wakeup-corners review plots test clean
+.PHONY: all venv build layout benches sim demo trim-record trim-access crossings wakeup-corners review plots test clean
 
 all: build
 
@@ -73,10 +73,20 @@ demo: build
 	signoff sim $(CONFIG) macro_rw --corner typical
 	@grep -h "read cycle" build/signoff/bomreadguard.sim.macro_rw/spec/macro_rw/typical/run.log
 
-# Trim search at typical; its record is committed as doc/trim_record.rst.
+# ---------------------------------------------------------------- model records
+# The margin model's trim choice at typical (doc/trim_record.rst) and the
+# bitline model's split and access time over the codes at slow
+# (doc/trim_access.rst). Each record is copied, failures too.
+TRIM_RUN   := build/signoff/bomreadguard.sim.trim_choice/spec/trim_choice/typical
+ACCESS_RUN := build/signoff/bomreadguard.sim.trim_access/spec/trim_access/slow
+
 trim-record: build
-	signoff sim $(CONFIG) trim_search --corner typical
-	cp build/signoff/bomreadguard.sim.trim_search/spec/trim_search/typical/trim_record.rst doc/trim_record.rst
+	signoff sim $(CONFIG) trim_choice --corner typical; status=$$?; \
+	  cp $(TRIM_RUN)/trim_record.rst doc/trim_record.rst || exit 1; exit $$status
+
+trim-access: build
+	signoff sim $(CONFIG) trim_access --corner slow; status=$$?; \
+	  cp $(ACCESS_RUN)/trim_access.rst doc/trim_access.rst || exit 1; exit $$status
 
 # ---------------------------------------------------------------- records outside CI
 # Each run prints every figure, failures too, into build/records/, and the

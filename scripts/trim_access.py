@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# trim_access.py  bitline split and access time over the trim codes
+# ------------------------------------------------------------------------
+"""Command bench of the bitline model over the eight trim codes at one corner.
+
+For every code, at -40 and 85 C and the corner's supply, the block runs of
+scripts/model_bitline.py (rail and read devices, the wordline and SAE of one
+read, the bitline's device load) give model/bitline.py its parameters. The
+model gives the split at SAE and the time after the wordline's 50% point at
+which the split reaches 80 mV. No transient of the extracted column is run.
+The record trim_access.rst is written in $SIGNOFF_DIR, failures too.
+"""
+
+import datetime
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import bitline  # noqa: E402
+import model_bitline  # noqa: E402
+import static_read  # noqa: E402
+import trim_choice  # noqa: E402
+
+CODES = trim_choice.CODES
+TEMPERATURES = (-40, 85)
+TARGET_V = 0.080
+WINDOW_S = 50e-12
+COMMAND = "signoff sim signoff/bomreadguard.toml trim_access --corner slow"
+
+# column_read at slow, -40 C, on the extracted column with the set code
+# (README, read access path): launching edge to the wordline's 50% point,
+# and SAE 50% to Q 50%
+WORDLINE_NS = 2.188
+SENSE_TO_Q_NS = 0.802
+
+DEVICE_NAMES = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_drain",
+                "i_pull_down_first", "i_pull_down_second")
+
+
+class AccessError(RuntimeError):
+    """A run or a waveform that gave no usable figure."""
+
+
+# ------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------
+def read_columns(path, count):
+    """Time and count signals from an ngspice wrdata file of count vectors."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise AccessError(f"{path}: no waveform written") from None
+    times, signals = [], [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise AccessError(f"{path}:{number}: expected {2 * count} columns, got {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise AccessError(f"{path}:{number}: not a number in {line!r}") from None
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise AccessError(f"{path}:{number}: the signals are not on one time axis")
+        times.append(values[0])
+        for index in range(count):
+            signals[index].append(values[2 * index + 1])
+    if len(times) < 2:
+        raise AccessError(f"{path}: fewer than two samples")
+    return times, signals
+
+
+def rising_crossing(times, values, levels):
+    """First time at which values rise through levels (a number or one a sample)."""
+    if not isinstance(levels, (list, tuple)):
+        levels = [levels] * len(times)
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - levels[index - 1], values[index] - levels[index]
+        if before < 0 <= after:
+            return times[index - 1] + (times[index] - times[index - 1]) * (-before) / (after - before)
+    raise AccessError("the signal never rises through its level")
+
+
+# ------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------
+def split_trace(cell, c_bitline, times, volts, vdd, t_sense, target, step=bitline.STEP_S):
+    """Split at t_sense and the first time at which the split reaches target.
+
+    BL starts at VDD at the waveform's start and falls by the cell's read
+    current with the midpoint rule of bitline.bitline_differential. The time
+    is None when the split stays below target to the waveform's end.
+    """
+    bitline._positive(c_bitline, "bitline capacitance")
+    bitline._positive(vdd, "vdd")
+    bitline._positive(target, "target split")
+    if len(times) != len(volts) or len(times) < 2:
+        raise bitline.ModelError("the wordline waveform needs at least two samples of time and voltage")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise bitline.ModelError("the wordline waveform's times must rise")
+    if not times[0] <= t_sense <= times[-1]:
+        raise bitline.ModelError(f"sense time {t_sense:.4g} s lies outside the wordline waveform")
+
+    def current(t, vbl):
+        return bitline.read_current(cell, bitline.wordline_at(times, volts, t), vbl, vdd) / c_bitline
+
+    vbl, t = vdd, times[0]
+    at_sense, reached = (0.0 if t_sense <= t else None), None
+    while t < times[-1] and (at_sense is None or reached is None):
+        limit = t_sense if t < t_sense else times[-1]
+        dt = min(step, limit - t)
+        half = vbl - 0.5 * dt * current(t, vbl)
+        following = vbl - dt * current(t + 0.5 * dt, half)
+        if reached is None and vdd - following >= target:
+            split, later = vdd - vbl, vdd - following
+            reached = t + dt * (target - split) / (later - split)
+        vbl, t = following, t + dt
+        if at_sense is None and t >= t_sense:
+            at_sense = vdd - vbl
+    if at_sense is None:
+        at_sense = vdd - vbl
+    return at_sense, reached
+
+
+def access_ns(to_target_ns, wordline_shift_ns=0.0):
+    """Launching edge to Q with SAE placed where the split reaches its target."""
+    return WORDLINE_NS + wordline_shift_ns + to_target_ns + SENSE_TO_Q_NS
+
+
+# ------------------------------------------------------------------------
+# Runs at one temperature
+# ------------------------------------------------------------------------
+def timing_control(codes=CODES):
+    return [f"foreach code {' '.join(str(code) for code in codes)}", "  alterparam trim_code = $code", "  reset",
+            "  tran 2p 4.5n 0 20p", "  linearize v(wl15) v(sae) v(vwl)", "  let wordline = v(wl15)",
+            "  let sense = v(sae)", "  let rail = v(vwl)", "  wrdata waves_$code wordline sense rail",
+            '  echo "trim code $code"', "end"]
+
+
+def temperature_runs(workdir, header, netlist_path, netlist, vdd, temperature):
+    """Per code: rail, read current, edges, split at SAE and time to the target."""
+    tag = f"{temperature}C"
+    conditioned = trim_choice.condition_header(header, temperature, vdd)
+    run = model_bitline.run
+
+    # rail and read devices of every code
+    geometry = (f".param access_w={static_read.ACCESS_WL[0]}u access_l={static_read.ACCESS_WL[1]}u"
+                f" pull_down_w={static_read.PULL_DOWN_WL[0]}u pull_down_l={static_read.PULL_DOWN_WL[1]}u")
+    title, body = trim_choice.code_loop(model_bitline.DEVICES.read_text(), CODES)
+    log = run(workdir, f"devices_{tag}", title, conditioned, netlist_path, geometry + "\n" + body)
+    points = {name: trim_choice.parse_codes(log, name, CODES, f"devices_{tag}") for name in DEVICE_NAMES}
+
+    # bitline load, the same for every code
+    c_wire = bitline.wire_capacitance(netlist, model_bitline.COLUMN, model_bitline.NET)
+    states = [row % 2 == 0 for row in range(16)]
+    log = run(workdir, f"load_{tag}", "bitline_load  capacitance of the bitline's devices", conditioned,
+              netlist_path, model_bitline.load_deck(netlist, states))
+    c_bitline = c_wire + model_bitline.figures(log, ("c_devices_f",), f"load_{tag}")["c_devices_f"]
+
+    # wordline and SAE of one read at every code
+    c_wl = bitline.wire_capacitance(netlist, model_bitline.COLUMN, "wl15")
+    c_sae = bitline.wire_capacitance(netlist, model_bitline.COLUMN, "sae")
+    folder = workdir / f"timing_{tag}"
+    folder.mkdir(exist_ok=True)
+    title, body = trim_choice.replace_control(model_bitline.TIMING.read_text(), timing_control())
+    wires = f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
+    run(folder, "timing", title, conditioned, netlist_path, wires + body)
+
+    results = {}
+    for code in CODES:
+        point = {name: points[name][code] for name in DEVICE_NAMES}
+        access = bitline.fit_access(point["rail_v"], vdd, 0.15, 0.15, 0.3, point["i_top"], point["i_low_gate"],
+                                    point["i_raised_source"], point["i_low_drain"])
+        pull_down = bitline.fit_pull_down(vdd, 0.05, point["i_pull_down_first"], 0.15,
+                                          point["i_pull_down_second"])
+        cell = bitline.Cell(access, pull_down)
+        times, (wordline, sense, rail) = read_columns(folder / f"waves_{code}", 3)
+        t_start = rising_crossing(times, wordline, 0.05)
+        t_half = rising_crossing(times, wordline, [0.5 * value for value in rail])
+        t_sense = rising_crossing(times, sense, 0.5 * vdd)
+        start = max(index for index, t in enumerate(times) if t <= t_start - WINDOW_S)
+        split, reached = split_trace(cell, c_bitline, times[start:], wordline[start:], vdd, t_sense, TARGET_V)
+        results[code] = {"rail_v": point["rail_v"],
+                         "read_current_ua": 1e6 * bitline.read_current(cell, point["rail_v"], vdd, vdd),
+                         "wordline_half_ns": 1e9 * t_half,
+                         "sense_after_wordline_ns": 1e9 * (t_sense - t_half),
+                         "split_mv": 1000.0 * split,
+                         "to_target_ns": None if reached is None else 1e9 * (reached - t_half)}
+    return c_bitline, results
+
+
+# ------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------
+def record(run, vdd, set_code, loads, results, failures):
+    """The sweep as reStructuredText; results maps temperature to code to figures."""
+    lines = [f".. Generated by scripts/trim_access.py under `{COMMAND}`",
+             f"   on {run['date']} ({run['view']}), copied here by `make trim-access`.", ""]
+    lines += trim_choice._heading("Split and access time over the trim codes", "=")
+    lines += [f"The bitline model (model/bitline.py) is run for every trim code at slow, {vdd:.2f} V, at",
+              "-40 and 85 C, from the block runs of scripts/model_bitline.py with the code changed by",
+              "alterparam. No transient of the extracted column is run. The model gives the split at",
+              "the single-read bench's SAE time and the time after the wordline's 50% point at which",
+              f"the split reaches {1000 * TARGET_V:.0f} mV, the limit of the row sense_split_mismatch. That row holds the",
+              "mean less three sigma under mismatch, while the model's cell is the nominal one, so the",
+              "time is a lower bound for the time from the wordline to SAE.", "",
+              "The access time is the one that SAE at that point would give. The fixed parts of the",
+              f"path are column_read's figures at slow, -40 C, with code {set_code} (README, read access path):",
+              f"the wordline's 50% point {WORDLINE_NS:.3f} ns after the launching edge and {SENSE_TO_Q_NS:.3f} ns from SAE to Q.",
+              "Each code's shift of the wordline's 50% point from that of the set code in the",
+              "single-read run is added to them. The same parts are used at 85 C.", ""]
+    for number, temperature in enumerate(TEMPERATURES, 1):
+        lines += trim_choice._heading(f"{number}. Slow, {temperature} C", "-")
+        codes = results.get(temperature)
+        if not codes:
+            lines += ["The runs at this temperature gave no figure (section 3).", ""]
+            continue
+        lines += [f"The bitline's load is {loads[temperature] * 1e15:.2f} fF. The table gives each code's rail,"
+                  " read current,", "time from the wordline's 50% point to SAE, split at SAE, time to "
+                  f"{1000 * TARGET_V:.0f} mV and access time.", ""]
+        reference = codes[set_code]["wordline_half_ns"] if set_code in codes else None
+        rows = []
+        for code in CODES:
+            value = codes.get(code)
+            if value is None:
+                rows.append([str(code)] + ["failed"] * 6)
+                continue
+            shift = None if reference is None else value["wordline_half_ns"] - reference
+            target = value["to_target_ns"]
+            access = None if target is None or shift is None else access_ns(target, shift)
+            rows.append([str(code), f"{value['rail_v']:.4f}", f"{value['read_current_ua']:.2f}",
+                         f"{value['sense_after_wordline_ns']:.3f}", f"{value['split_mv']:.1f}",
+                         "not reached" if target is None else f"{target:.3f}",
+                         "failed" if access is None else f"{access:.3f}"])
+        lines += trim_choice._simple_table(["code", "rail (V)", "read (uA)", "WL to SAE (ns)", "split (mV)",
+                                            f"to {1000 * TARGET_V:.0f} mV (ns)", "access (ns)"], rows)
+    lines += trim_choice._heading(f"{len(TEMPERATURES) + 1}. Failures", "-")
+    if failures:
+        lines += ["The runs and model steps below gave no figure.", ""] + [f"- {failure}" for failure in failures]
+        lines += [""]
+    else:
+        lines += ["Every run and every model step gave its figure.", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------
+def view(netlist):
+    """Which of the column and the generator the netlist holds as extracted."""
+    extracted = [bool(re.search(rf"^\*\s*{cell}, extracted", netlist, re.M)) for cell in ("column", "wl_generator")]
+    return {(True, True): "extracted column and generator",
+            (True, False): "extracted column, generator schematic",
+            (False, True): "column schematic, extracted generator",
+            (False, False): "column and generator schematics"}[tuple(extracted)]
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        netlist = Path(netlist_path).read_text()
+        set_code = trim_choice.chosen_code()
+    except (KeyError, ValueError) as missing:
+        print(f"trim_access: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+    except (OSError, trim_choice.ChoiceError) as error:
+        print(f"trim_access: {error}", file=sys.stderr)
+        return 2
+
+    loads, results, failures = {}, {}, []
+    for temperature in TEMPERATURES:
+        try:
+            loads[temperature], results[temperature] = temperature_runs(workdir, header, netlist_path, netlist,
+                                                                        vdd, temperature)
+        except (AccessError, bitline.ModelError, model_bitline.BenchError, trim_choice.ChoiceError,
+                OSError) as error:
+            failures.append(f"{temperature} C: {error}")
+            continue
+        for code, value in results[temperature].items():
+            if value["to_target_ns"] is None:
+                failures.append(f"{temperature} C, code {code}: the split stays below "
+                                f"{1000 * TARGET_V:.0f} mV to the end of the run")
+
+    run = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "view": view(netlist)}
+    (workdir / "trim_access.rst").write_text(record(run, vdd, set_code, loads, results, failures))
+
+    for temperature, codes in results.items():
+        label = f"m{-temperature}c" if temperature < 0 else f"{temperature}c"
+        for code, value in codes.items():
+            print(f"split_mv_k{code}_{label} = {value['split_mv']:.2f}")
+            if value["to_target_ns"] is not None:
+                print(f"to_80mv_ns_k{code}_{label} = {value['to_target_ns']:.4f}")
+    for failure in failures:
+        print(f"trim_access: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
