@@ -79,8 +79,10 @@ from the plan, the specification and the change alone before it was built.
      - The code is chosen on the typical die by the worst margin predicted
        over temperature and supply, and the pull-up is sized for write margin
        at sf, 1.08 V, -40 C.
-     - cell_wm at sf_cold (write_margin), and the trim search's record of both
-       margins for all eight codes.
+     - cell_wm at sf_cold (write_margin), and doc/trim_record.rst, the
+       margin model's prediction of both margins for all eight codes over
+       temperature and supply, with the transistor benches' figures for
+       codes 2 to 4 beside it.
    * - R6
      - ngspice cuts its step tenfold at every breakpoint, near 350 timepoints
        a macro cycle, so the full pattern alone costs 30 to 50 minutes and CI
@@ -229,8 +231,9 @@ from the plan, the specification and the change alone before it was built.
      - The sequencer's flow constrains both outputs from the falling edge that
        launches them, with the reason written beside the exception, because
        their relation to the wordline is held in SPICE.
-     - The sequencer's flow (logic_slack), which is not built yet and stands
-       in signoff/pending.
+     - sequencer_flow (flow/sequencer.sdc), which times SAE and WLEN_N from
+       the falling CLK edge and judges the routed sequencer at the slow and
+       fast Liberty corners with a 5 % derate (logic_slack).
    * - T2
      - SAE and the sense clock depend on how long CLK is high. A 45/55 clock
        puts SAE 62 ps earlier, cutting the split at slow by about 29 %, and no

@@ -34,7 +34,7 @@ WINDOW_S = 50e-12
 COMMAND = "signoff sim signoff/bomreadguard.toml trim_access --corner slow"
 
 # column_read at slow, -40 C, on the extracted column with the set code
-# (README, read access path): launching edge to the wordline's 50% point,
+# (datasheet, read access path): launching edge to the wordline's 50% point,
 # and SAE 50% to Q 50%
 WORDLINE_NS = 2.188
 SENSE_TO_Q_NS = 0.802
@@ -212,7 +212,7 @@ def record(run, vdd, set_code, loads, results, failures):
               "mean less three sigma under mismatch, while the model's cell is the nominal one, so the",
               "time is a lower bound for the time from the wordline to SAE.", "",
               "The access time is the one that SAE at that point would give. The fixed parts of the",
-              f"path are column_read's figures at slow, -40 C, with code {set_code} (README, read access path):",
+              f"path are column_read's figures at slow, -40 C, with code {set_code} (datasheet, read access path):",
               f"the wordline's 50% point {WORDLINE_NS:.3f} ns after the launching edge and {SENSE_TO_Q_NS:.3f} ns from SAE to Q.",
               "Each code's shift of the wordline's 50% point from that of the set code in the",
               "single-read run is added to them. The same parts are used at 85 C.", ""]
