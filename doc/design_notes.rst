@@ -205,6 +205,26 @@ models.
    with "Part select is double-driving unresolved wire". Each counter bit
    is now a variable of its own, and ``step`` is assembled from them.
 
+3.12 Wake-up counter short of setup at the slow Liberty corner
+   The first routed run of the sequencer (sequencer_flow) missed setup at
+   the slow Liberty corner by 0.18 ns on six bits of the 11-bit binary
+   wake-up counter and on READY: a NAND4, a fanout buffer, a NOR3 and an
+   XOR2 after the counter's clock-to-output, on a clock that passes the
+   wake-up AND gate. Three runs with other flow settings did not close it:
+   a setup margin of 0.15 ns, placement without timing drive, and 35 %
+   utilisation gave -0.06 to -0.25 ns. The count is now an 11-bit XNOR shift
+   register (x^11 + x^9 + 1, period 2047) with a registered match, so every
+   path has at most one gate or one compare tree; READY still rises on the
+   512th edge after reset (sequencer_sim), and the routed sequencer met
+   setup with 0.034 ns to spare.
+
+3.13 Port buffers and hidden gating checks in the flow
+   The flow's buffers on the output ports made WLEN_N miss its falling-edge
+   budget, and the periphery already drives each phase line through a kit
+   buffer, so the outputs have none. A generated clock on the sense NOR3's
+   output hid that gate's own gating check, so the counter bits into it
+   carry explicit data checks against CLK (flow/sequencer.sdc).
+
 4. Benches and model
 ====================
 
@@ -316,6 +336,15 @@ models.
    reverse short-channel effect, which moved the split the wrong way. An
    access device twice as wide matches LVS, so access_width_slip uses it;
    the kit's DRC deck flags its spacing to the N-well and in Metal1.
+
+4.14 Butterfly of the margin model near the trip point
+   The first trim choice by the margin model found five or seven crossings
+   of the butterfly at 18 of its 72 code and condition points. Near the
+   trip point the transfer curve is almost vertical, and its output taken
+   from the input's root jumped between the branches. The output is now
+   read on the 45-degree line itself, and the lobes lie between the
+   outermost crossings, since two slivers under 1 mV remain at code 0, 85 C
+   and 1.32 V.
 
 5. Read timing
 ==============
