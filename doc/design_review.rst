@@ -254,3 +254,27 @@ from the plan, the specification and the change alone before it was built.
        column_read may show (0.94), so 80 mV.
      - Project rows split_sag_ratio (column_read) and sense_split_mismatch
        (column_split).
+
+2. Plan text that differs from the design
+=========================================
+
+The building of the model, the sequencer's bench and its flow found places
+where the plan's text no longer describes the design. The plan is not a
+project file, so the differences are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - plan text
+     - design
+   * - CS and WE are registered behind a clock gate (blocks).
+     - CS is held in the Johnson counter itself, and WE passes a latch that
+       is open at idle (rtl/sequencer.sv, note 3.10 of doc/design_notes.rst).
+   * - The behavioural model is model/behaviour.py (benches and models).
+     - The bitline model is model/bitline.py, and the margin model that
+       makes the trim choice is model/margins.py.
+   * - The wake-up count is a counter on a gated clock (pins and blocks).
+     - The count is an 11-bit XNOR shift register with a registered match
+       (note 3.12 of doc/design_notes.rst); READY still rises 512 clock
+       periods after reset.
