@@ -274,7 +274,3 @@ project file, so the differences are listed here.
    * - The behavioural model is model/behaviour.py (benches and models).
      - The bitline model is model/bitline.py, and the margin model that
        makes the trim choice is model/margins.py.
-   * - The wake-up count is a counter on a gated clock (pins and blocks).
-     - The count is an 11-bit XNOR shift register with a registered match
-       (note 3.12 of doc/design_notes.rst); READY still rises 512 clock
-       periods after reset.
