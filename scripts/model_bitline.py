@@ -11,9 +11,7 @@ the extracted column's wire capacitors on BL plus an AC run of its devices.
 One read of the extracted column (benches/column_split.sp) is the reference.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import bitline  # noqa: E402
+import spice_run  # noqa: E402
 import static_read  # noqa: E402
 
 DEVICES = ROOT / "benches" / "model" / "bitline_devices.sp"
@@ -45,23 +44,11 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------
-def absolute_includes(text):
-    return text.replace(".include benches/", f".include {ROOT}/benches/")
-
-
 def run(workdir, name, title, header, netlist, body):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(f"{title}\n{header}\n.include {netlist}\n{absolute_includes(body)}\n")
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
-                                timeout=600)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice took over 600 s") from None
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M):
-        raise BenchError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
-    return log
+        return spice_run.run(workdir, name, title, header, netlist, spice_run.absolute_includes(body))
+    except spice_run.SpiceRunError as error:
+        raise BenchError(str(error)) from None
 
 
 def extracted_names(text, instance="xcol"):
@@ -163,12 +150,9 @@ def error_pct(model, reference):
 
 def main():
     try:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"model_bitline: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
+        workdir, header, netlist_path, vdd = spice_run.environment()
+    except (spice_run.SpiceRunError, OSError) as error:
+        print(f"model_bitline: {error}", file=sys.stderr)
         return 2
     try:
         netlist = Path(netlist_path).read_text()

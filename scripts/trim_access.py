@@ -13,7 +13,6 @@ The record trim_access.rst is written in $SIGNOFF_DIR, failures too.
 """
 
 import datetime
-import os
 import re
 import sys
 from pathlib import Path
@@ -25,6 +24,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bitline  # noqa: E402
 import model_bitline  # noqa: E402
 import static_read  # noqa: E402
+import spice_run  # noqa: E402
 import trim_choice  # noqa: E402
 
 CODES = trim_choice.CODES
@@ -264,16 +264,10 @@ def view(netlist):
 
 def main():
     try:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        workdir, header, netlist_path, vdd = spice_run.environment()
         netlist = Path(netlist_path).read_text()
         set_code = trim_choice.chosen_code()
-    except (KeyError, ValueError) as missing:
-        print(f"trim_access: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
-    except (OSError, trim_choice.ChoiceError) as error:
+    except (OSError, spice_run.SpiceRunError, trim_choice.ChoiceError) as error:
         print(f"trim_access: {error}", file=sys.stderr)
         return 2
 

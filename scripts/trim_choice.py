@@ -16,7 +16,6 @@ $SIGNOFF_DIR, where the record trim_record.rst is written, failures too.
 import datetime
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import margins  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import spice_run  # noqa: E402
 
 FIT = ROOT / "benches" / "device_fit.sp"
 RAIL = ROOT / "benches" / "wlgen_trim.sp"
@@ -313,18 +315,10 @@ def record(run, rails, predicted, worst, best, chosen, checked, failures):
 # Runs
 # ------------------------------------------------------------------------
 def run(workdir, name, title, header, netlist, body):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(f"{title}\n{header}\n.include {netlist}\n{body}")
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
-                                timeout=600)
-    except subprocess.TimeoutExpired:
-        raise ChoiceError(f"{name}: ngspice took over 600 s") from None
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M):
-        raise ChoiceError(f"{name}: ngspice failed, see {name}.log")
-    return log
+        return spice_run.run(workdir, name, title, header, netlist, body)
+    except spice_run.SpiceRunError as error:
+        raise ChoiceError(str(error)) from None
 
 
 def view(netlist_text):

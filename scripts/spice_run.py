@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# spice_run.py  one ngspice run of a command bench
+# ------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TIME_LIMIT_S = 600
+
+
+class SpiceRunError(RuntimeError):
+    """A run that failed or timed out."""
+
+
+def absolute_includes(text):
+    """The deck's project includes, reachable from any run folder."""
+    return text.replace(".include benches/", f".include {ROOT}/benches/")
+
+
+def run(workdir, name, title, header, netlist, body):
+    """Writes NAME.sp from the signoff header, netlist and body, runs it, keeps NAME.log."""
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text(f"{title}\n{header}\n.include {netlist}\n{body}\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+                                timeout=TIME_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise SpiceRunError(f"{name}: ngspice took over {TIME_LIMIT_S} s") from None
+    log = result.stdout + result.stderr
+    (Path(workdir) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M):
+        raise SpiceRunError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def environment():
+    """Run folder, header text, netlist path and supply that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SpiceRunError(f"{missing} is not set; run it as a signoff command bench") from None
+    except ValueError as error:
+        raise SpiceRunError(f"SIGNOFF_VDD is not a number ({error})") from None
