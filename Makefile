@@ -55,9 +55,11 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes a fixed file name in the temporary folder, so
+# two layout builds at once (two planted faults) each get a folder of their own.
 build/gds/%.gds: layout/%.py
-	@mkdir -p build/gds
-	$(KLAYOUT) -r $<
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -r $<
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
 # ---------------------------------------------------------------- benches

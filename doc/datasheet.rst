@@ -137,6 +137,13 @@ by the rising edge that starts it.
 3.2 Timing rules
 ----------------
 
+CS is sampled by the sequencer's counter at every rising CLK edge, and WE by
+a latch that closes as the launching edge moves the counter. Their setup and
+hold are those that the sequencer's flow (flow/sequencer.sdc) constrains.
+A and D feed the transistor latches of the decoder and the write
+drivers, whose setup and hold are those that the benches run. RST_N and PD
+are asynchronous.
+
 SAE is clocked by the falling CLK edge in step 1, so the time from the
 wordline to SAE depends on how long CLK is high. The benches run CLK high
 for 0.65 ns, where SAE comes latest, and the single-read mismatch bench
@@ -153,6 +160,8 @@ benches run.
      - 0.60 to 0.65 ns
    * - CS setup before the launching edge, and low at the edge before it
      - 0.6 ns
+   * - CS hold after a rising CLK edge
+     - 0.1 ns
    * - A, D and WE setup before the launching edge
      - 2.5 ns
    * - A, D and WE hold after the launching edge

@@ -419,3 +419,12 @@ models.
    The wordlines moved 0.06 um away from the contact, and a grounded Metal3
    line between them lands on both Metal2 ground lines. The review then
    read 23.4 mV.
+
+6.6 Two layout builds at once
+   The first CI run with two planted faults that rebuild the layout
+   (trim_select_swapped and access_width_slip) failed in the faults check:
+   the kit's PCell library writes its preprocessed bondpad code to a fixed
+   name in the temporary folder and deletes it after loading, and the two
+   fault copies built their layouts at the same time, so one KLayout found
+   the file gone. Each layout build now gets a temporary folder of its own
+   under build/tmp/, and two copies built side by side without error.
