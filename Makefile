@@ -142,7 +142,7 @@ plots: venv layout
 DATASHEET_RUN ?= the last signoff run in build/signoff/bomreadguard
 
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py build/signoff/bomreadguard/spec doc/datasheet_characteristics.rst \
+	$(PYTHON) scripts/datasheet_tables.py $(RUNS) doc/datasheet_characteristics.rst \
 	  --run "$(DATASHEET_RUN)"
 
 test: build

@@ -181,7 +181,24 @@ Read access time runs from the 50% point of the launching CLK edge to the
 of the SAE line. The table gives the path of column_read at slow, -40 C, on
 the extracted column, from the run named in section 4.
 
-.. include:: datasheet_access.rst
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - from the launching edge (ns)
+     - segment (ns)
+   * - wordline 50% (step 1 edge, counter, WLEN_N NAND and buffer, row NOR, driver)
+     - 2.188
+     - 0.938 after the step 1 edge
+   * - CLK falls in step 1 (CLK high 0.65 ns)
+     - 1.900
+     -
+   * - SAE 50% (NOR3 sense clock, sense flop, SAE buffer into 16 columns)
+     - 2.754
+     - 0.854 after CLK falls, 0.566 after the wordline
+   * - Q 50% (sense amplifier, latch, Q driver into 10 fF)
+     - 3.556
+     - 0.802 after SAE
 
 The plot shows that read on the extracted column.
 
@@ -190,7 +207,12 @@ The plot shows that read on the extracted column.
 4. Electrical characteristics
 =============================
 
-.. include:: datasheet_run.rst
+The tables below are written by scripts/datasheet_tables.py (``make
+datasheet``) from the values of the clean-clone CI run of commit 2171f31 on
+2026-12-25, which the first line of doc/datasheet_characteristics.rst names.
+Rows of the logic have no process corner, and their value stands in the
+typical column: the bench runs the RTL, and the flow times the routed
+sequencer at the kit's slow and fast Liberty corners.
 
 .. include:: datasheet_characteristics.rst
 
@@ -232,13 +254,25 @@ generator's rail and the bitlines high, each point starting from the last.
 
 .. image:: vmin_sweep.png
 
-The code is chosen by the behavioural model (model/margins.py) from block
-simulations of the typical die: the code whose smallest of RSNM/90 mV and
-WM/100 mV over -40 to 85 C and 1.08 to 1.32 V is largest. doc/trim_record.rst
-gives the model's margins of all eight codes and the run that made them,
-and doc/access_trim_record.rst gives the split at SAE and the access time
-over the trim range at slow. benches/lib/trim.spice holds the code that
+The code is chosen by the behavioural margin model (model/margins.py) from
+block simulations of the typical die: the code whose smallest of RSNM/90 mV
+and WM/100 mV over -40 to 85 C and 1.08 to 1.32 V is largest. The model
+takes the cell's devices from a square-law fit (benches/device_fit.sp) and
+the rail of each code from the generator at each temperature and supply. It
+picks code 3, with a worst ratio of 2.187, set by RSNM at 85 C and 1.32 V;
+code 4 is limited by write margin at -40 C and 1.08 V (2.040). The
+transistor benches give 2.182 for code 3 and agree on the choice, and the
+model reads RSNM up to 27 mV and write margin up to 21 mV high against them.
+doc/trim_record.rst gives the model's margins of all eight codes with its
+run (model, extracted generator). benches/lib/trim.spice holds the code that
 every bench reads.
+
+doc/trim_access.rst runs the bitline model over the eight codes at slow. At
+-40 C the split at the single-read bench's SAE falls from 319.7 mV at code 0
+to 78.2 mV at code 7, and 212.3 mV at code 3. The macro's access time is set
+by the clock edge that fires SAE, so it does not change with the code while
+the split covers the sense amplifier's need (the project row
+sense_split_mismatch asks 80 mV under mismatch).
 
 6. Standby and wake-up
 ======================
@@ -248,7 +282,8 @@ IBIAS, VWL is clamped to VSS, and the phase lines decay low, so the
 precharge devices hold the bitlines at VDD and every wordline driver has
 both rails at ground. The cells keep their data on VDD. Q is not valid in
 standby. The standby row counts the current of VDD and IBIAS together over
-256 bits at fast, 1.32 V, 85 C.
+256 bits at fast, 1.32 V, 85 C: 1.715 nA a bit against the specification's
+2 nA.
 
 After PD falls, RST_N must stay low for at least 20 ns. The wake-up count
 then runs for 512 clock periods, and READY rises only after the rail has
@@ -266,7 +301,27 @@ layout/wl_generator.py from the kit's PCells. Both are free of DRC errors
 in the kit's deck, match their schematics in LVS, and are extracted with
 capacitance only. The table gives their size.
 
-.. include:: datasheet_layout.rst
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+     - devices
+     - ports
+     - extracted wiring
+   * - column
+     - 7.07 x 52.96
+     - 374
+     - 138
+     - 25
+     - 107.5 fF
+   * - wl_generator
+     - 139.8 x 82.6
+     - 11,544
+     - 97
+     - 8
+     - 546.5 fF
 
 scripts/ihp_rules.py checks two of the kit's rules on both layouts in CI:
 LU.b (every part of an N+ area outside NWell within 20 um of a substrate
@@ -291,3 +346,6 @@ The following are not characterised and are not covered by any row.
   (doc/wakeup_corners.rst).
 * Read access at the stretch limit of 3.0 ns is not met (section 4).
 * Q is loaded with 10 fF in every bench.
+* The bitline model is compared with the extracted column on one figure,
+  the differential at SAE, and the margin model with the transistor benches
+  at codes 2 to 4 on the typical die (doc/trim_record.rst).

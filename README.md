@@ -25,22 +25,20 @@ characterised.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/bomreadguard.toml`
-within `.ci/run` on a clean clone on 2026-12-25, with the distribution's
-python3 first on PATH and an empty HOME. That run ended in SIGNOFF OPEN:
-every row that it measured met its limit except the stretch row of read
-access time (3.556 ns against 3.0 ns), which the specification prints and
-gates on nothing, and the rows whose parts are not built yet gave no value
-and stand in signoff/pending. The column and the generator configurations
-ended in SIGNOFF PASS. The view column says what
-each bench simulated: "extracted" marks a bench that contains the drawn
-column or the generator, which then runs on their capacitance-only
-extraction, with every other block on its schematic (hand-written SPICE
-with junction areas and estimated wire loads, the kit's PSP models, the
-sequencer as RTL or kit cells). signoff's own lines call every simulated
-figure "on the schematic"; the extraction logs under
-build/signoff/bomreadguard/cells/ show which leaves were extracted. "Worst"
-is the worst value over the corners and temperatures that the row names.
+Every figure below comes from `.ci/run` on a clean clone of the commit that
+carries this text, on 2026-12-25, with the distribution's python3 first on
+PATH and an empty HOME. In that run `signoff run` ended in SIGNOFF PASS for
+all three configurations: every row met its limit, the stretch row of read
+access time aside (3.556 ns against 3.0 ns), which the specification prints
+and gates on nothing, and every planted fault was caught.
+The view column says what each bench simulated: "extracted" marks a bench
+that contains the drawn column or the generator, which then runs on their
+capacitance-only extraction, with every other block on its schematic
+(hand-written SPICE with junction areas and estimated wire loads, the kit's
+PSP models, the sequencer as RTL or kit cells). signoff's own lines call
+every simulated figure "on the schematic". "Worst" is the worst value over
+the corners and temperatures that the row names. doc/datasheet.rst gives
+every row at every corner, from the same run.
 
 | figure | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -57,12 +55,15 @@ is the worst value over the corners and temperatures that the row names.
 | smallest trim step | at least 15 mV | 22.21 mV | fs_hot | extracted generator | met |
 | largest trim step | at most 35 mV | 26.36 mV | slow | extracted generator | met |
 | power at 100 MHz, alternating reads and writes | at most 350 uW | 315.9 uW | typical | extracted | met |
-| standby leakage per bit | at most 2.0 nA | 1.714 nA | fast | extracted | met |
+| standby leakage per bit | at most 2.0 nA | 1.715 nA | fast | extracted | met |
 | generator phase margin | at least 60 deg | 64.85 deg | fast | extracted generator | met |
 | generator start-up to within 5 mV | at most 1000 ns | 493.1 ns | slow | extracted generator | met |
-| model bitline differential against the extracted column | at most 15 % | | | | not built |
-| sequencer bench failures, cycles checked, unknowns after reset | 0, 64, 0 | | | | not built |
-| sequencer slack and route violations | 0 ns, 0 | | | | not built |
+| model's bitline differential at SAE against the extracted column | at most 15 % | 6.79 % | fast | model against extracted | met |
+| sequencer bench failures | at most 0 | 0 | no corner | RTL in Icarus | met |
+| macro cycles checked by the sequencer bench | at least 64 | 936 | no corner | RTL in Icarus | met |
+| unknown outputs after reset | at most 0 | 0 | no corner | RTL in Icarus | met |
+| sequencer's worst setup or hold slack, 5 % derate | at least 0 ns | 0.034 ns | slow Liberty | routed in OpenROAD | met |
+| sequencer's detailed-route and antenna violations | at most 0 | 0 | | routed in OpenROAD | met |
 
 The project adds its own rows, in signoff/bomreadguard.toml.
 
@@ -71,12 +72,17 @@ The project adds its own rows, in signoff/bomreadguard.toml.
 | macro_wakeup bits read correctly after the wake-up count | at least 32 | 32 | typical | extracted | met |
 | READY after the rail has settled within 5 mV | at least 0 ns | 323.5 ns | typical | extracted | met |
 | highest unselected wordline in column_read | at most 50 mV | 1.318 mV | slow 85 C | extracted | met |
-| bitline split at SAE, mean - 3 sigma, 50 samples | at least 80 mV | 126.3 mV | slow | extracted | met |
+| bitline split at SAE, mean - 3 sigma, 50 samples | at least 80 mV | 123.9 mV | slow | extracted | met |
 | wordline to SAE in the single-read bench | at most 0.27 ns | 0.258 ns | slow | extracted | met |
 | wordline to SAE in the macro, CLK high 0.65 ns | at least 0.32 ns | 0.566 ns | slow -40 C | extracted | met |
 | split at SAE after ten accesses over the idle read's split | at least 0.94 | 0.968 | slow -40 C | extracted | met |
 | A and D pin current in standby | at most 20 nA | 1.188 nA | fast | extracted | met |
 | VDDP droop while sixteen sense amplifiers fire | at most 50 mV | 43.77 mV | fast | schematic | met |
+
+The bitline split under mismatch read 126.3 mV in the run before; the
+single-read deck now takes its stimulus from benches/lib/single_read.spice,
+which model_bitline shares, and the new order of the devices gives each
+fixed seed other draws. The nominal split (206.77 mV at slow) is unchanged.
 
 The two mismatch rows run 50 samples with fixed seeds at each of the five
 corners, and column_split runs 50 at slow. Each sample draws the mismatch of
@@ -85,14 +91,21 @@ generator's offset is one value per die that every cell of that die shares,
 so the samples treat it as independent from cell to cell where it is not;
 its spread is part of each sample's spread.
 
+The planted faults are caught in the faults check of the same run:
+access_width_slip (the access device drawn twice as wide, in the schematic
+and the layout script) fails model_agreement, wden_wrong_counter_bit (WDEN
+decoded from the wrong counter bit) fails logic_bench_failures, and
+trim_select_swapped (the tap select's TRIM1 gates crossed) fails
+trim_step_min. The layout fault sense_input_via_missing is caught by
+signoff/column.toml.
+
 CI runs the wake-up bench at typical only. `make wakeup-corners` ran it
 at slow, fast, sf_cold and fs_hot on the same design, and both rows
 were met at all four (32 bits each, READY at least 162.8 ns after the rail,
 at slow); doc/wakeup_corners.rst gives every figure with its run.
 
-The waveform review and the layout runs below are from the same CI run
-(`make review` after the three configurations). scripts/wave_review.py
-reads the macro_rw waveforms of its run and checks one wordline at a time at the rail's level (largest error 4.9 mV,
+scripts/wave_review.py read the macro_rw waveforms of the same run. It
+checks one wordline at a time at the rail's level (largest error 4.9 mV,
 highest unselected wordline 23.4 mV), bitlines restored before each
 launch (0.1 mV below VDD at worst), SAE at least 0.53 ns after
 the wordline in every read, Q moving only in reads, and the rail's droop
@@ -100,7 +113,8 @@ within a cycle (9.8 mV at worst, against the plan's 10 mV). When
 back-to-back accesses start after an idle period, the rail sags by up to
 25.3 mV before the buffer catches up, and it ends the run within
 1.2 mV of its idle level. doc/macro_rw_wave.png shows the last writes
-and the first reads.
+and the first reads, and the datasheet's plots (`make plots`) are drawn
+from the same run.
 
 ![macro_rw waveforms](doc/macro_rw_wave.png)
 
@@ -129,8 +143,8 @@ plots are drawn by scripts/plot_layout.py.
 
 ## 4. Benches
 
-Every bench is a plain ngspice deck under benches/, run by `signoff` at the
-corners of the specification. The whole-macro decks (macro_rw, macro_short,
+Every bench but the three command benches below is a plain ngspice deck
+under benches/, run by `signoff` at the corners of the specification. The whole-macro decks (macro_rw, macro_short,
 macro_power, macro_leakage, macro_wakeup) are written by benches/gen_macro.py
 and committed with it. They save only the nodes that they measure, relax
 reltol to 1e-3 and use ngspice's KLU solver (doc/design_notes.rst, note
@@ -149,21 +163,40 @@ runs in parallel).
 
 | bench | circuit | corners | timepoints | CPU time |
 |---|---|---|---|---|
-| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,242 | 24.6 min |
+| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,242 | 25.1 min |
 | macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,862 to 4,125 | 3.4 to 3.7 min each |
-| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 3.7 min |
-| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.6 min |
-| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 13,852 | 9.6 min |
-| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,674 | 3.7 and 3.6 min |
+| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 3.5 min |
+| macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.5 min |
+| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 13,852 | 9.7 min |
+| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,678 | 3.4 and 3.5 min |
 
-Two records are made outside CI, because each costs more than CI can carry.
-`make crossings` runs each block's shortest bench at the crossings of the
-corner ranges (doc/crossings.rst), and `make wakeup-corners` runs
-macro_wakeup at slow, fast, sf_cold and fs_hot (doc/wakeup_corners.rst).
+Three command benches carry the model and the logic. model_bitline fits the
+bitline model's parameters from block runs at each corner (the rail and the
+read devices, benches/model/bitline_devices.sp; the wordline and SAE edges,
+benches/model/bitline_timing.sp; the bitline's wire capacitance read from
+the extracted column and its devices' capacitance from an AC run) and
+compares it with one read of the extracted column (column_split's deck),
+about 10 CPU seconds a corner. sequencer_sim runs the self-checking Icarus
+testbench benches/sequencer_tb.sv around its own model of the phase table
+(about 2 CPU seconds). sequencer_flow takes the sequencer through the kit's
+stock OpenROAD flow (flow/run.sh, one core) and times the routed block at
+the slow and fast Liberty corners with a 5 % derate (about 1.5 CPU
+minutes).
+
+Four records are made outside CI, because each costs more than CI can
+carry. `make crossings` runs each block's shortest bench at the crossings
+of the corner ranges (doc/crossings.rst), `make wakeup-corners` runs
+macro_wakeup at slow, fast, sf_cold and fs_hot (doc/wakeup_corners.rst),
+`make trim-record` makes the trim choice with the margin model
+(doc/trim_record.rst), and `make trim-access` runs the bitline model over
+the trim codes at slow (doc/trim_access.rst). `make devices` writes
+model/devices.toml from the device_fit bench at every corner.
 
 ## 5. Use
 
-`signoff` is a tool that the project needs: it runs every bench at its
+`signoff` is a tool that the project needs, as are ngspice, Icarus Verilog,
+Yosys, KLayout, Magic, Netgen and the OpenROAD flow scripts with the IHP
+SG13G2 kit. signoff runs every bench at its
 corners and judges each figure against the specification's limits in
 signoff/bomreadguard.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -193,9 +226,11 @@ The documents below hold the design's records.
 
 | file | content |
 |---|---|
+| doc/datasheet.rst | the macro's datasheet, with its characteristics from the last CI run |
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
 | doc/crossings.rst | each block's shortest bench at the crossings of the corner ranges |
 | doc/wakeup_corners.rst | the whole-macro wake-up run at the four other corners |
-| doc/trim_record.rst | read and write margin of every trim code on the typical die |
+| doc/trim_record.rst | the margin model's trim choice, with both margins of every code on the typical die |
+| doc/trim_access.rst | the bitline model's split at SAE and access time over the trim codes at slow |
 | signoff/pending | rows and parts not met or not built yet, with their reasons |
