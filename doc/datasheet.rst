@@ -179,7 +179,7 @@ benches run.
 Read access time runs from the 50% point of the launching CLK edge to the
 50% point of Q, on the critical column at the far end of the wordline and
 of the SAE line. The table gives the path of column_read at slow, -40 C, on
-the extracted column, from the run named in section 4.
+the extracted column, read from its waveforms in the run named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +208,10 @@ The plot shows that read on the extracted column.
 =============================
 
 The tables below are written by scripts/datasheet_tables.py (``make
-datasheet``) from the values of the clean-clone CI run of commit 2171f31 on
+datasheet``) from the values of the clean-clone CI run of commit a083328 on
 2026-12-25, which the first line of doc/datasheet_characteristics.rst names.
+That run ended in SIGNOFF PASS for all three configurations. The access
+path, the layout figures and the plots below come from the same run.
 Rows of the logic have no process corner, and their value stands in the
 typical column: the bench runs the RTL, and the flow times the routed
 sequencer at the kit's slow and fast Liberty corners.

@@ -25,10 +25,10 @@ characterised.
 
 ## 2. Results
 
-Every figure below comes from `.ci/run` on a clean clone of the commit that
-carries this text, on 2026-12-25, with the distribution's python3 first on
-PATH and an empty HOME. In that run `signoff run` ended in SIGNOFF PASS for
-all three configurations: every row met its limit, the stretch row of read
+Every figure below comes from `.ci/run` on a clean clone of commit a083328
+on 2026-12-25, with the distribution's python3 first on PATH and an empty
+HOME. Later commits change only the documents. In that run `signoff run`
+ended in SIGNOFF PASS for all three configurations: every row met its limit, the stretch row of read
 access time aside (3.556 ns against 3.0 ns), which the specification prints
 and gates on nothing, and every planted fault was caught.
 The view column says what each bench simulated: "extracted" marks a bench
@@ -79,10 +79,11 @@ The project adds its own rows, in signoff/bomreadguard.toml.
 | A and D pin current in standby | at most 20 nA | 1.188 nA | fast | extracted | met |
 | VDDP droop while sixteen sense amplifiers fire | at most 50 mV | 43.77 mV | fast | schematic | met |
 
-The bitline split under mismatch read 126.3 mV in the run before; the
-single-read deck now takes its stimulus from benches/lib/single_read.spice,
-which model_bitline shares, and the new order of the devices gives each
-fixed seed other draws. The nominal split (206.77 mV at slow) is unchanged.
+The bitline split under mismatch read 126.3 mV in the clean-clone CI run of
+commit 2d8f02a. The single-read deck now takes its stimulus from
+benches/lib/single_read.spice, which model_bitline shares, and the new order
+of the devices gives each fixed seed other draws. The nominal split
+(206.77 mV at slow) is unchanged.
 
 The two mismatch rows run 50 samples with fixed seeds at each of the five
 corners, and column_split runs 50 at slow. Each sample draws the mismatch of
@@ -215,10 +216,11 @@ rule script on both layouts, `signoff run` on each configuration, and the
 waveform review. .ci/run installs python3-venv where it is missing, because
 the distribution's Python refuses pip installs, and needs nothing in HOME.
 
-The ngspice analyses of that CI run (604 runs) add up to 91 CPU minutes,
-so two cores need about 46 minutes for them; macro_rw, the longest single
-run, takes 24.6. .ci/run printed a wall time of 1,533 s on this machine's
-eight cores, with nothing else running.
+The ngspice analyses of that CI run (608 runs) add up to 95.6 CPU minutes,
+and the whole of .ci/run took 106 CPU minutes (user and system time), so two
+cores need about 53 minutes; macro_rw, the longest single run, takes 25.1.
+.ci/run printed a wall time of 1,625 s on this machine's eight cores, with
+nothing else running.
 
 ## 6. Documents
 
