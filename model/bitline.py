@@ -124,24 +124,43 @@ def wordline_at(times, volts, t):
     return volts[low] + share * (volts[high] - volts[low])
 
 
-def bitline_differential(cell, c_bitline, times, volts, t_sense, vdd, step=STEP_S):
-    """BLB - BL at t_sense, with BL starting at VDD at the waveform's start."""
+def discharge(cell, c_bitline, times, volts, vdd, t_end, mark=None, step=STEP_S):
+    """Time and split BLB - BL after every step up to t_end, BL starting at VDD.
+
+    The midpoint rule steps by step, and a step ends exactly at mark when it
+    would pass it. The inputs are checked before the first step.
+    """
     _positive(c_bitline, "bitline capacitance")
     _positive(vdd, "vdd")
     if len(times) != len(volts) or len(times) < 2:
         raise ModelError("the wordline waveform needs at least two samples of time and voltage")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ModelError("the wordline waveform's times must rise")
-    if not times[0] <= t_sense <= times[-1]:
-        raise ModelError(f"sense time {t_sense:.4g} s lies outside the wordline waveform")
-    vbl, t = vdd, times[0]
-    while t < t_sense:
-        dt = min(step, t_sense - t)
-        # midpoint rule
-        half = vbl - 0.5 * dt * read_current(cell, wordline_at(times, volts, t), vbl, vdd) / c_bitline
-        vbl -= dt * read_current(cell, wordline_at(times, volts, t + 0.5 * dt), half, vdd) / c_bitline
-        t += dt
-    return vdd - vbl
+    if not times[0] <= t_end <= times[-1]:
+        raise ModelError(f"time {t_end:.4g} s lies outside the wordline waveform")
+
+    def slope(t, vbl):
+        return read_current(cell, wordline_at(times, volts, t), vbl, vdd) / c_bitline
+
+    def steps():
+        vbl, t = vdd, times[0]
+        while t < t_end:
+            limit = mark if mark is not None and t < mark < t_end else t_end
+            dt = min(step, limit - t)
+            half = vbl - 0.5 * dt * slope(t, vbl)
+            vbl -= dt * slope(t + 0.5 * dt, half)
+            t += dt
+            yield t, vdd - vbl
+
+    return steps()
+
+
+def bitline_differential(cell, c_bitline, times, volts, t_sense, vdd, step=STEP_S):
+    """BLB - BL at t_sense, with BL starting at VDD at the waveform's start."""
+    split = 0.0
+    for _, split in discharge(cell, c_bitline, times, volts, vdd, t_sense, step=step):
+        pass
+    return split
 
 
 # ------------------------------------------------------------------------

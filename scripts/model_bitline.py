@@ -34,6 +34,12 @@ AC_HZ = 1e6
 PIN_BIAS = {"pre_n": "{vdd}", "sae": "0", "wden": "0", "latch": "0", "d": "0", "q": None,
             "vdd": "{vdd}", "vddp": "{vdd}", "vss": "0"}
 
+DEVICE_FIGURES = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_drain",
+                  "i_pull_down_first", "i_pull_down_second")
+
+# The model's wordline starts this long before the wordline leaves ground.
+LEAD_S = 50e-12
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -139,6 +145,39 @@ def load_deck(netlist, vdd_states):
 
 
 # ------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------
+def geometry():
+    """The .param line that sizes the read devices as the model's cell."""
+    return (f".param access_w={static_read.ACCESS_WL[0]}u access_l={static_read.ACCESS_WL[1]}u"
+            f" pull_down_w={static_read.PULL_DOWN_WL[0]}u pull_down_l={static_read.PULL_DOWN_WL[1]}u")
+
+
+def cell_from(point, vdd):
+    """The model's cell from the device points of benches/model/bitline_devices.sp."""
+    access = bitline.fit_access(point["rail_v"], vdd, 0.15, 0.15, 0.3, point["i_top"], point["i_low_gate"],
+                                point["i_raised_source"], point["i_low_drain"])
+    pull_down = bitline.fit_pull_down(vdd, 0.05, point["i_pull_down_first"], 0.15, point["i_pull_down_second"])
+    return bitline.Cell(access, pull_down)
+
+
+def bitline_load(workdir, name, header, netlist_path, netlist):
+    """Wire capacitance of BL from the extracted column, and that plus its devices' from an AC run."""
+    c_wire = bitline.wire_capacitance(netlist, COLUMN, NET)
+    states = [row % 2 == 0 for row in range(16)]
+    log = run(workdir, name, "bitline_load  capacitance of the bitline's devices", header, netlist_path,
+              load_deck(netlist, states))
+    return c_wire, c_wire + figures(log, ("c_devices_f",), name)["c_devices_f"]
+
+
+def wire_loads(netlist):
+    """Capacitors that put the drawn column's wordline and SAE wiring into the timing run."""
+    c_wl = bitline.wire_capacitance(netlist, COLUMN, "wl15")
+    c_sae = bitline.wire_capacitance(netlist, COLUMN, "sae")
+    return f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
+
+
+# ------------------------------------------------------------------------
 # Model against reference
 # ------------------------------------------------------------------------
 def error_pct(model, reference):
@@ -158,36 +197,20 @@ def main():
         netlist = Path(netlist_path).read_text()
 
         # rail and devices
-        geometry = (f".param access_w={static_read.ACCESS_WL[0]}u access_l={static_read.ACCESS_WL[1]}u"
-                    f" pull_down_w={static_read.PULL_DOWN_WL[0]}u pull_down_l={static_read.PULL_DOWN_WL[1]}u")
         title, body = split_deck(DEVICES)
-        log = run(workdir, "devices", title, header, netlist_path, geometry + "\n" + body)
-        names = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_drain",
-                 "i_pull_down_first", "i_pull_down_second")
-        point = figures(log, names, "devices")
-        access = bitline.fit_access(point["rail_v"], vdd, 0.15, 0.15, 0.3, point["i_top"], point["i_low_gate"],
-                                    point["i_raised_source"], point["i_low_drain"])
-        pull_down = bitline.fit_pull_down(vdd, 0.05, point["i_pull_down_first"], 0.15, point["i_pull_down_second"])
-        cell = bitline.Cell(access, pull_down)
+        log = run(workdir, "devices", title, header, netlist_path, geometry() + "\n" + body)
+        point = figures(log, DEVICE_FIGURES, "devices")
+        cell = cell_from(point, vdd)
 
         # bitline capacitance
-        c_wire = bitline.wire_capacitance(netlist, COLUMN, NET)
-        rows = 16
-        states = [row % 2 == 0 for row in range(rows)]
-        log = run(workdir, "load", "bitline_load  capacitance of the bitline's devices", header, netlist_path,
-                  load_deck(netlist, states))
-        c_devices = figures(log, ("c_devices_f",), "load")["c_devices_f"]
-        c_bitline = c_wire + c_devices
+        c_wire, c_bitline = bitline_load(workdir, "load", header, netlist_path, netlist)
 
         # wordline and SAE
-        c_wl = bitline.wire_capacitance(netlist, COLUMN, "wl15")
-        c_sae = bitline.wire_capacitance(netlist, COLUMN, "sae")
         title, body = split_deck(TIMING)
-        wires = f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
-        log = run(workdir, "timing", title, header, netlist_path, wires + body)
+        log = run(workdir, "timing", title, header, netlist_path, wire_loads(netlist) + body)
         edges = figures(log, ("t_wordline_s", "t_sense_s"), "timing")
         times, volts = read_waveform(workdir / "wordline.txt")
-        start = max(index for index, t in enumerate(times) if t <= edges["t_wordline_s"] - 50e-12)
+        start = max(index for index, t in enumerate(times) if t <= edges["t_wordline_s"] - LEAD_S)
         times, volts = times[start:], volts[start:]
 
         model_mv = 1000.0 * bitline.bitline_differential(cell, c_bitline, times, volts, edges["t_sense_s"], vdd)
@@ -202,9 +225,9 @@ def main():
         return 1
 
     print(f"rail_v = {point['rail_v']:.5f}")
-    print(f"access_beta_ua_v2 = {access.beta * 1e6:.3f}")
-    print(f"access_vt0_v = {access.vt0:.4f}")
-    print(f"access_gamma = {access.gamma:.4f}")
+    print(f"access_beta_ua_v2 = {cell.access.beta * 1e6:.3f}")
+    print(f"access_vt0_v = {cell.access.vt0:.4f}")
+    print(f"access_gamma = {cell.access.gamma:.4f}")
     print(f"read_current_ua = {bitline.read_current(cell, point['rail_v'], vdd, vdd) * 1e6:.3f}")
     print(f"c_bitline_ff = {c_bitline * 1e15:.3f}")
     print(f"c_wire_ff = {c_wire * 1e15:.3f}")

@@ -23,14 +23,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import bitline  # noqa: E402
 import model_bitline  # noqa: E402
-import static_read  # noqa: E402
 import spice_run  # noqa: E402
 import trim_choice  # noqa: E402
 
 CODES = trim_choice.CODES
 TEMPERATURES = (-40, 85)
 TARGET_V = 0.080
-WINDOW_S = 50e-12
 COMMAND = "signoff sim signoff/bomreadguard.toml trim_access --corner slow"
 
 # column_read at slow, -40 C, on the extracted column with the set code
@@ -38,9 +36,6 @@ COMMAND = "signoff sim signoff/bomreadguard.toml trim_access --corner slow"
 # and SAE 50% to Q 50%
 WORDLINE_NS = 2.188
 SENSE_TO_Q_NS = 0.802
-
-DEVICE_NAMES = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_drain",
-                "i_pull_down_first", "i_pull_down_second")
 
 
 class AccessError(RuntimeError):
@@ -94,38 +89,24 @@ def rising_crossing(times, values, levels):
 def split_trace(cell, c_bitline, times, volts, vdd, t_sense, target, step=bitline.STEP_S):
     """Split at t_sense and the first time at which the split reaches target.
 
-    BL starts at VDD at the waveform's start and falls by the cell's read
-    current with the midpoint rule of bitline.bitline_differential. The time
-    is None when the split stays below target to the waveform's end.
+    The split follows bitline.discharge to the waveform's end, with a step
+    ending at t_sense. The time is None when the split stays below target to
+    the waveform's end.
     """
-    bitline._positive(c_bitline, "bitline capacitance")
-    bitline._positive(vdd, "vdd")
-    bitline._positive(target, "target split")
-    if len(times) != len(volts) or len(times) < 2:
-        raise bitline.ModelError("the wordline waveform needs at least two samples of time and voltage")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise bitline.ModelError("the wordline waveform's times must rise")
-    if not times[0] <= t_sense <= times[-1]:
+    if not times or not times[0] <= t_sense <= times[-1]:
         raise bitline.ModelError(f"sense time {t_sense:.4g} s lies outside the wordline waveform")
-
-    def current(t, vbl):
-        return bitline.read_current(cell, bitline.wordline_at(times, volts, t), vbl, vdd) / c_bitline
-
-    vbl, t = vdd, times[0]
-    at_sense, reached = (0.0 if t_sense <= t else None), None
-    while t < times[-1] and (at_sense is None or reached is None):
-        limit = t_sense if t < t_sense else times[-1]
-        dt = min(step, limit - t)
-        half = vbl - 0.5 * dt * current(t, vbl)
-        following = vbl - dt * current(t + 0.5 * dt, half)
-        if reached is None and vdd - following >= target:
-            split, later = vdd - vbl, vdd - following
-            reached = t + dt * (target - split) / (later - split)
-        vbl, t = following, t + dt
-        if at_sense is None and t >= t_sense:
-            at_sense = vdd - vbl
-    if at_sense is None:
-        at_sense = vdd - vbl
+    if not target > 0:
+        raise bitline.ModelError(f"target split: expected a positive number, got {target!r}")
+    at_sense = 0.0 if t_sense <= times[0] else None
+    reached, before = None, (times[0], 0.0)
+    for now, split in bitline.discharge(cell, c_bitline, times, volts, vdd, times[-1], mark=t_sense, step=step):
+        if reached is None and split >= target:
+            reached = before[0] + (now - before[0]) * (target - before[1]) / (split - before[1])
+        if at_sense is None and now >= t_sense:
+            at_sense = split
+        if at_sense is not None and reached is not None:
+            break
+        before = (now, split)
     return at_sense, reached
 
 
@@ -151,41 +132,29 @@ def temperature_runs(workdir, header, netlist_path, netlist, vdd, temperature):
     run = model_bitline.run
 
     # rail and read devices of every code
-    geometry = (f".param access_w={static_read.ACCESS_WL[0]}u access_l={static_read.ACCESS_WL[1]}u"
-                f" pull_down_w={static_read.PULL_DOWN_WL[0]}u pull_down_l={static_read.PULL_DOWN_WL[1]}u")
     title, body = trim_choice.code_loop(model_bitline.DEVICES.read_text(), CODES)
-    log = run(workdir, f"devices_{tag}", title, conditioned, netlist_path, geometry + "\n" + body)
-    points = {name: trim_choice.parse_codes(log, name, CODES, f"devices_{tag}") for name in DEVICE_NAMES}
+    log = run(workdir, f"devices_{tag}", title, conditioned, netlist_path, model_bitline.geometry() + "\n" + body)
+    points = {name: trim_choice.parse_codes(log, name, CODES, f"devices_{tag}")
+              for name in model_bitline.DEVICE_FIGURES}
 
     # bitline load, the same for every code
-    c_wire = bitline.wire_capacitance(netlist, model_bitline.COLUMN, model_bitline.NET)
-    states = [row % 2 == 0 for row in range(16)]
-    log = run(workdir, f"load_{tag}", "bitline_load  capacitance of the bitline's devices", conditioned,
-              netlist_path, model_bitline.load_deck(netlist, states))
-    c_bitline = c_wire + model_bitline.figures(log, ("c_devices_f",), f"load_{tag}")["c_devices_f"]
+    _, c_bitline = model_bitline.bitline_load(workdir, f"load_{tag}", conditioned, netlist_path, netlist)
 
     # wordline and SAE of one read at every code
-    c_wl = bitline.wire_capacitance(netlist, model_bitline.COLUMN, "wl15")
-    c_sae = bitline.wire_capacitance(netlist, model_bitline.COLUMN, "sae")
     folder = workdir / f"timing_{tag}"
     folder.mkdir(exist_ok=True)
     title, body = trim_choice.replace_control(model_bitline.TIMING.read_text(), timing_control())
-    wires = f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
-    run(folder, "timing", title, conditioned, netlist_path, wires + body)
+    run(folder, "timing", title, conditioned, netlist_path, model_bitline.wire_loads(netlist) + body)
 
     results = {}
     for code in CODES:
-        point = {name: points[name][code] for name in DEVICE_NAMES}
-        access = bitline.fit_access(point["rail_v"], vdd, 0.15, 0.15, 0.3, point["i_top"], point["i_low_gate"],
-                                    point["i_raised_source"], point["i_low_drain"])
-        pull_down = bitline.fit_pull_down(vdd, 0.05, point["i_pull_down_first"], 0.15,
-                                          point["i_pull_down_second"])
-        cell = bitline.Cell(access, pull_down)
+        point = {name: points[name][code] for name in model_bitline.DEVICE_FIGURES}
+        cell = model_bitline.cell_from(point, vdd)
         times, (wordline, sense, rail) = read_columns(folder / f"waves_{code}", 3)
         t_start = rising_crossing(times, wordline, 0.05)
         t_half = rising_crossing(times, wordline, [0.5 * value for value in rail])
         t_sense = rising_crossing(times, sense, 0.5 * vdd)
-        start = max(index for index, t in enumerate(times) if t <= t_start - WINDOW_S)
+        start = max(index for index, t in enumerate(times) if t <= t_start - model_bitline.LEAD_S)
         split, reached = split_trace(cell, c_bitline, times[start:], wordline[start:], vdd, t_sense, TARGET_V)
         results[code] = {"rail_v": point["rail_v"],
                          "read_current_ua": 1e6 * bitline.read_current(cell, point["rail_v"], vdd, vdd),
