@@ -208,7 +208,7 @@ The plot shows that read on the extracted column.
 =============================
 
 The tables below are written by scripts/datasheet_tables.py (``make
-datasheet``) from the values of the clean-clone CI run of commit a083328 on
+datasheet``) from the values of the clean-clone CI run of commit c43c2ec on
 2026-12-25, which the first line of doc/datasheet_characteristics.rst names.
 That run ended in SIGNOFF PASS for all three configurations. The access
 path, the layout figures and the plots below come from the same run.

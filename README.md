@@ -25,7 +25,7 @@ characterised.
 
 ## 2. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit a083328
+Every figure below comes from `.ci/run` on a clean clone of commit c43c2ec
 on 2026-12-25, with the distribution's python3 first on PATH and an empty
 HOME. Later commits change only the documents. In that run `signoff run`
 ended in SIGNOFF PASS for all three configurations: every row met its limit, the stretch row of read
@@ -164,12 +164,12 @@ runs in parallel).
 
 | bench | circuit | corners | timepoints | CPU time |
 |---|---|---|---|---|
-| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,242 | 25.8 min |
-| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,862 to 4,125 | 3.7 to 4.0 min each |
-| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 3.7 min |
+| macro_rw | whole macro, RTL sequencer, 64 cycles | typical | 28,242 | 25.2 min |
+| macro_short | whole macro, RTL sequencer, 8 cycles | 5 corners | 3,862 to 4,125 | 4.1 to 4.2 min each |
+| macro_power | whole macro, gate-level sequencer, 6 cycles | typical | 2,552 | 3.5 min |
 | macro_leakage | whole macro, gate-level sequencer, PD high for 30 ns | fast | 610 | 0.5 min |
-| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 13,852 | 10.1 min |
-| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,678 | 3.8 and 3.6 min |
+| macro_wakeup | whole macro, RTL sequencer with the product's count, 0.7 us | typical | 13,852 | 9.8 min |
+| column_read | generator, decoder, critical column, 15 column loads, gate-level sequencer | slow at -40 and 85 C | 4,688 and 4,678 | 4.1 and 4.0 min |
 
 Three command benches carry the model and the logic. model_bitline fits the
 bitline model's parameters from block runs at each corner (the rail and the
@@ -216,10 +216,10 @@ rule script on both layouts, `signoff run` on each configuration, and the
 waveform review. .ci/run installs python3-venv where it is missing, because
 the distribution's Python refuses pip installs, and needs nothing in HOME.
 
-The ngspice analyses of that CI run (608 runs) add up to 95.6 CPU minutes,
+The ngspice analyses of that CI run (608 runs) add up to 95.4 CPU minutes,
 and the whole of .ci/run took 106 CPU minutes (user and system time), so two
-cores need about 53 minutes; macro_rw, the longest single run, takes 25.8.
-.ci/run printed a wall time of 1,625 s on this machine's eight cores, with
+cores need about 53 minutes; macro_rw, the longest single run, takes 25.2.
+.ci/run printed a wall time of 1,599 s on this machine's eight cores, with
 nothing else running.
 
 ## 6. Documents
