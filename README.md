@@ -65,6 +65,17 @@ every row at every corner, from the same run.
 | sequencer's worst setup or hold slack, 5 % derate | at least 0 ns | 0.034 ns | slow Liberty | routed in OpenROAD | met |
 | sequencer's detailed-route and antenna violations | at most 0 | 0 | | routed in OpenROAD | met |
 
+The read access path of column_read at slow, -40 C, on the extracted
+column, segment by segment, read from the waveforms of the same run
+(doc/datasheet.rst, section 3.3, gives each segment's gates):
+
+| point | from the launching CLK edge | segment |
+|---|---|---|
+| wordline 50 % | 2.188 ns | 0.938 ns after the step 1 edge (counter, WLEN_N gate and buffer, row NOR, driver) |
+| CLK falls in step 1 (high time 0.65 ns) | 1.900 ns | |
+| SAE 50 % | 2.754 ns | 0.854 ns after CLK falls, 0.566 ns after the wordline |
+| Q 50 % | 3.556 ns | 0.802 ns after SAE (sense amplifier, latch, Q driver into 10 fF) |
+
 The project adds its own rows, in signoff/bomreadguard.toml.
 
 | figure | limit | worst | where | view | status |
