@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import spice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (ROOT / "signoff" / "bomreadguard.limits.toml", ROOT / "signoff" / "bomreadguard.toml")
 CORNERS = ("typical", "slow", "fast", "sf_cold", "fs_hot")
@@ -34,7 +36,7 @@ VIEWS = {
     "sequencer_flow": "routed sequencer in OpenROAD",
 }
 _WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: temp=(?P<temp>-?\d+))?(?P<samples>, 3sigma of \d+ samples)?$")
-_FIGURE = re.compile(r"^\s*(bl_diff_model_mv|bl_diff_extracted_mv|bl_diff_error_pct)\s*=\s*(\S+)\s*$")
+MODEL_FIGURES = ("bl_diff_model_mv", "bl_diff_extracted_mv", "bl_diff_error_pct")
 
 
 class TableError(RuntimeError):
@@ -92,17 +94,7 @@ def model_figures(spec_dir):
         log = Path(spec_dir) / "model_bitline" / corner / "command.log"
         if not log.exists():
             continue
-        figures = {}
-        for line in log.read_text().splitlines():
-            match = _FIGURE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise TableError(f"{log}: {match.group(1)} is not a number") from None
-        if len(figures) != 3:
-            raise TableError(f"{log}: model_bitline's figures are incomplete")
-        table[corner] = figures
+        table[corner] = spice_run.figures(log.read_text(), MODEL_FIGURES, log, TableError)
     return table
 
 

@@ -3,14 +3,14 @@
 # device_table.py  model/devices.toml from the device_fit runs
 # ------------------------------------------------------------------------
 import argparse
-import re
 import sys
 from pathlib import Path
+
+import spice_run
 
 CORNERS = ("typical", "slow", "fast", "sf_cold", "fs_hot")
 FIGURES = ("access_vt0_v", "access_gamma", "access_kp_sat_uav2", "pull_down_vt0_v", "pull_down_kp_lin_uav2",
            "pull_down_kp_sat_uav2", "pull_up_vt0_v", "pull_up_kp_sat_uav2")
-_FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
 class TableError(RuntimeError):
@@ -23,18 +23,7 @@ def read_run(log_path):
         text = Path(log_path).read_text()
     except FileNotFoundError:
         raise TableError(f"{log_path}: no run log") from None
-    found = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in FIGURES:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{log_path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise TableError(f"{log_path}: no value for {', '.join(missing)}")
-    return found
+    return spice_run.figures(text, FIGURES, log_path, TableError)
 
 
 def table(runs, source):

@@ -40,8 +40,6 @@ DEVICE_FIGURES = ("rail_v", "i_top", "i_low_gate", "i_raised_source", "i_low_dra
 # The model's wordline starts this long before the wordline leaves ground.
 LEAD_S = 50e-12
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
 
 class BenchError(RuntimeError):
     """A block run that gave no usable result."""
@@ -69,18 +67,7 @@ def split_deck(path):
 
 def figures(log, names, source):
     """Named values printed as 'name = number'; every name must be there."""
-    found = {}
-    for line in log.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{source}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{source}: no value for {', '.join(missing)}")
-    return found
+    return spice_run.figures(log, names, source, BenchError)
 
 
 def read_waveform(path):

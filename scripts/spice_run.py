@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TIME_LIMIT_S = 600
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class SpiceRunError(RuntimeError):
@@ -34,6 +35,30 @@ def run(workdir, name, title, header, netlist, body):
     if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M):
         raise SpiceRunError(f"{name}: ngspice failed, see {name}.log")
     return log
+
+
+def number(text, name, source, error=SpiceRunError):
+    """A finite number that a run printed; anything else raises error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{source}: {name} is not a number: {text!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise error(f"{source}: {name} is not finite: {text!r}")
+    return value
+
+
+def figures(text, names, source, error=SpiceRunError):
+    """Named values that a run printed as 'name = number'; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = number(match.group(2), match.group(1), source, error)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{source}: no value for {', '.join(missing)}")
+    return found
 
 
 def environment():

@@ -99,26 +99,12 @@ def rail_loop(deck, codes=CODES):
 # Parsing
 # ------------------------------------------------------------------------
 def _number(text, name, source):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ChoiceError(f"{source}: {name} is not a number: {text!r}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise ChoiceError(f"{source}: {name} is not finite: {text!r}")
-    return value
+    return spice_run.number(text, name, source, ChoiceError)
 
 
 def figures(text, names, source):
     """Named values printed as 'name = number'; every name must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = _number(match.group(2), match.group(1), source)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ChoiceError(f"{source}: no value for {', '.join(missing)}")
-    return found
+    return spice_run.figures(text, names, source, ChoiceError)
 
 
 def parse_codes(text, name, codes, source="run"):

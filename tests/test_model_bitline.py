@@ -28,6 +28,11 @@ def test_garbled_figure_fails():
         bench.figures("rail_v = nope\n", ("rail_v",), "devices")
 
 
+def test_non_finite_figure_fails():
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.figures("rail_v = nan\n", ("rail_v",), "devices")
+
+
 # ---------------------------------------------------------------- waveform
 def test_waveform_is_read():
     times, volts = bench.read_waveform(CASES / "wordline_good.txt")
