@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+import trim_choice
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------- run folders
@@ -25,7 +27,7 @@ BUTTERFLY_RUN = "cell_rsnm/fast"
 VMIN_RUN = "cell_vmin/slow_temp_-40"
 TRIM_CORNERS = ["typical", "slow", "fast", "sf_cold", "fs_hot"]
 READ_RUN = "column_read/slow_temp_-40"
-TRIM_SETTING = ROOT / "benches" / "lib" / "trim.spice"
+TRIM_SETTING = trim_choice.TRIM
 
 # The butterfly file at VWL must give the RSNM that its run printed
 RSNM_AGREEMENT_MV = 0.05
@@ -142,15 +144,10 @@ def read_view(cells):
 
 def read_trim_code(setting=TRIM_SETTING):
     """The chosen code of benches/lib/trim.spice."""
-    setting = Path(setting)
     try:
-        text = setting.read_text()
-    except OSError as error:
-        raise DataError(f"{setting}: cannot be read ({error.strerror})") from None
-    found = re.findall(r"^\.param trim_code\s*=\s*(\d+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DataError(f"{setting}: expected one '.param trim_code = N', found {len(found)}")
-    return int(found[0])
+        return trim_choice.chosen_code(setting)
+    except trim_choice.ChoiceError as error:
+        raise DataError(str(error)) from None
 
 
 def butterfly_squares(columns):

@@ -127,10 +127,15 @@ def parse_codes(text, name, codes, source="run"):
 
 
 def chosen_code(path=TRIM):
-    found = _SET.search(Path(path).read_text())
-    if not found:
-        raise ChoiceError(f"{path}: no .param trim_code line")
-    return int(found.group(1))
+    """The one-time code, set once in benches/lib/trim.spice, which every bench reads."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ChoiceError(f"{path}: cannot be read ({error.strerror})") from None
+    found = _SET.findall(text)
+    if len(found) != 1:
+        raise ChoiceError(f"{path}: expected one '.param trim_code = N', found {len(found)}")
+    return int(found[0])
 
 
 # ------------------------------------------------------------------------

@@ -175,6 +175,9 @@ def test_chosen_code(tmp_path):
     path.write_text("* no code here\n")
     with pytest.raises(choice.ChoiceError):
         choice.chosen_code(path)
+    path.write_text(".param trim_code = 3\n.param trim_code = 4\n")
+    with pytest.raises(choice.ChoiceError, match="found 2"):
+        choice.chosen_code(path)
 
 
 def test_project_code_is_readable():
