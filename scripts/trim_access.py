@@ -119,10 +119,10 @@ def access_ns(to_target_ns, wordline_shift_ns=0.0):
 # Runs at one temperature
 # ------------------------------------------------------------------------
 def timing_control(codes=CODES):
-    return [f"foreach code {' '.join(str(code) for code in codes)}", "  alterparam trim_code = $code", "  reset",
-            "  tran 2p 4.5n 0 20p", "  linearize v(wl15) v(sae) v(vwl)", "  let wordline = v(wl15)",
-            "  let sense = v(sae)", "  let rail = v(vwl)", "  wrdata waves_$code wordline sense rail",
-            '  echo "trim code $code"', "end"]
+    return trim_choice.foreach_code(codes, [
+        "  tran 2p 4.5n 0 20p", "  linearize v(wl15) v(sae) v(vwl)", "  let wordline = v(wl15)",
+        "  let sense = v(sae)", "  let rail = v(vwl)", "  wrdata waves_$code wordline sense rail",
+        '  echo "trim code $code"'])
 
 
 def temperature_runs(workdir, header, netlist_path, netlist, vdd, temperature):

@@ -81,18 +81,21 @@ def control_body(deck):
     return match.group(1).strip("\n").splitlines()
 
 
+def foreach_code(codes, body):
+    """Control lines that set each code in turn, reset the circuit and run body."""
+    return [f"foreach code {' '.join(str(code) for code in codes)}", "  alterparam trim_code = $code",
+            "  reset", *body, "end"]
+
+
 def code_loop(deck, codes):
     """The deck with its own control block repeated for every code."""
-    loop = [f"foreach code {' '.join(str(code) for code in codes)}", "  alterparam trim_code = $code",
-            "  reset", '  echo "trim code $code"', *control_body(deck), "end"]
-    return replace_control(deck, loop)
+    return replace_control(deck, foreach_code(codes, ['  echo "trim code $code"', *control_body(deck)]))
 
 
 def rail_loop(deck, codes=CODES):
     """The rail deck with a control block that prints the rail of every code."""
-    loop = [f"foreach code {' '.join(str(code) for code in codes)}", "  alterparam trim_code = $code",
-            "  reset", "  op", "  let rail = v(vwl)", '  echo "trim code $code"', '  echo "rail_v = $&rail"', "end"]
-    return replace_control(deck, loop)
+    return replace_control(deck, foreach_code(codes, ["  op", "  let rail = v(vwl)", '  echo "trim code $code"',
+                                                      '  echo "rail_v = $&rail"']))
 
 
 # ------------------------------------------------------------------------
