@@ -72,24 +72,7 @@ def figures(log, names, source):
 
 def read_waveform(path):
     """Time and voltage columns of an ngspice wrdata file."""
-    times, volts = [], []
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no waveform written") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise BenchError(f"{path}:{number}: expected time and voltage, got {line!r}")
-        try:
-            times.append(float(words[0]))
-            volts.append(float(words[1]))
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(times) < 2:
-        raise BenchError(f"{path}: fewer than two samples")
+    times, (volts,) = spice_run.wrdata(path, 1, BenchError)
     return times, volts
 
 

@@ -61,6 +61,33 @@ def figures(text, names, source, error=SpiceRunError):
     return found
 
 
+def wrdata(path, count, error=SpiceRunError):
+    """Time and count signals from an ngspice wrdata file of count vectors, on one time axis."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no waveform written") from None
+    times, signals = [], [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise error(f"{path}:{number}: expected {2 * count} columns, got {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line!r}") from None
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise error(f"{path}:{number}: the signals are not on one time axis")
+        times.append(values[0])
+        for index in range(count):
+            signals[index].append(values[2 * index + 1])
+    if len(times) < 2:
+        raise error(f"{path}: fewer than two samples")
+    return times, signals
+
+
 def environment():
     """Run folder, header text, netlist path and supply that signoff gives a command bench."""
     try:

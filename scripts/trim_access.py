@@ -47,29 +47,7 @@ class AccessError(RuntimeError):
 # ------------------------------------------------------------------------
 def read_columns(path, count):
     """Time and count signals from an ngspice wrdata file of count vectors."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise AccessError(f"{path}: no waveform written") from None
-    times, signals = [], [[] for _ in range(count)]
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise AccessError(f"{path}:{number}: expected {2 * count} columns, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise AccessError(f"{path}:{number}: not a number in {line!r}") from None
-        if any(values[2 * index] != values[0] for index in range(count)):
-            raise AccessError(f"{path}:{number}: the signals are not on one time axis")
-        times.append(values[0])
-        for index in range(count):
-            signals[index].append(values[2 * index + 1])
-    if len(times) < 2:
-        raise AccessError(f"{path}: fewer than two samples")
-    return times, signals
+    return spice_run.wrdata(path, count, AccessError)
 
 
 def rising_crossing(times, values, levels):
