@@ -53,7 +53,7 @@ build/gl/%.spice: build/gl/%.v scripts/gl2spice.py
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/column.spice
 
 # The kit's PCell library writes a fixed file name in the temporary folder, so
 # two layout builds at once (two planted faults) each get a folder of their own.
@@ -61,6 +61,12 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -r $<
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# The column's capacitance-only extraction, against which the array loads
+# typed in benches/lib/array_loads.spice are compared (tests/test_array_loads.py)
+build/extracted/column.spice: build/gds/column.gds
+	signoff extract signoff/column.toml column
+	@test -s $@ || { echo "layout: no extraction of the column" >&2; exit 1; }
 
 # ---------------------------------------------------------------- benches
 # The whole-macro decks are typed out by their generator and committed.

@@ -4,6 +4,7 @@ column_split  bitline split at SAE in one read of the critical column
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 .include benches/lib/single_read.spice
 
 * ---------------------------------------------------------------- columns
@@ -12,9 +13,9 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 cq   q 0 10f
 
 * ---------------------------------------------------------------- cell states
-* Row 15 holds 0 and is read, the other rows alternate.
+* Row 14 holds 0 and is read, the other rows alternate.
 .ic v(xcol.xcell15.q)=0
-.ic v(xcol.xcell14.q)={vdd}
+.ic v(xcol.xcell14.q)=0
 .ic v(xcol.xcell13.q)=0
 .ic v(xcol.xcell12.q)={vdd}
 .ic v(xcol.xcell11.q)=0
@@ -30,7 +31,7 @@ cq   q 0 10f
 .ic v(xcol.xcell1.q)=0
 .ic v(xcol.xcell0.q)={vdd}
 
-.save v(wl15) v(vwl) v(sae) v(q) v(xcol.bl) v(xcol.blb)
+.save v(wl14) v(vwl) v(sae) v(q) v(xcol.bl) v(xcol.blb)
 
 * ---------------------------------------------------------------- measure
 .control
@@ -38,12 +39,12 @@ tran 2p 4.5n 0 20p
 let points = length(time)
 echo "timepoints = $&points"
 rusage time
-linearize v(wl15) v(vwl) v(sae) v(q) v(xcol.bl) v(xcol.blb)
+linearize v(wl14) v(vwl) v(sae) v(q) v(xcol.bl) v(xcol.blb)
 
 * The wordline's 50% point is half of the rail, SAE's half of VDD.
 let count = length(time)
 let index = vector(count)
-let wordline = v(wl15) - 0.5*v(vwl)
+let wordline = v(wl14) - 0.5*v(vwl)
 let opened = vecmin(index + count*((wordline gt 0) eq 0))
 let sense = vecmin(index + count*((v(sae) gt half) eq 0))
 if opened ge count

@@ -33,6 +33,9 @@ TSTEP = 0.01          # ns, the transient's print step, also the grid of lineari
 MAX_STEP = "50p"       # every whole-macro deck
 WORDS = 16
 BITS = 16
+# column_read and the single-read bench read an interior row, whose wordline
+# carries the most wiring in the drawn column (tests/test_array_loads.py)
+READ_ROW = 14
 
 
 def checkerboard(word, bit):
@@ -127,6 +130,7 @@ HEADER = """{title}
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 .include cells/periphery.spice
 .include cells/bomreadguard_core.spice
 .include {include}
@@ -279,17 +283,26 @@ echo "cells_in_set_state = $&kept"
 
 COLUMN_LOAD = """
 * ---------------------------------------------------------------- other columns
-* One of the 15 other columns as the selected row and the phase lines see it:
-* its cell on the open wordline, precharge, sense amplifier and write driver,
-* with the rest of its bitline (15 access junctions and the wire) lumped.
+* One of the 15 other columns as the read row and the phase lines see it: its
+* cell on the open row, precharge, sense amplifier and write driver, with the
+* drawn column's wiring (benches/lib/array_loads.spice). The access devices
+* of the 15 closed cells load each bitline as one device of 15 fingers with
+* their drain junctions.
 .subckt column_load wl pre_n sae wden latch d q vdd vddp vss
 xcell      bl blb wl vdd vss bitcell
 xprecharge bl blb pre_n vdd precharge
 xsense     bl blb sae q vddp vss sense_amp
 xwrite     d latch wden bl blb vddp vdd vss write_driver
-cw_bl      bl  vss 12f
-cw_blb     blb vss 12f
-cq         q   vss 10f
+xclosed    bl  vss vss vss sg13_lv_nmos w=4.5u l=0.13u ng=15 ad=0.855p pd=10.2u as=0.844p ps=10.65u
+xclosedb   blb vss vss vss sg13_lv_nmos w=4.5u l=0.13u ng=15 ad=0.855p pd=10.2u as=0.844p ps=10.65u
+cw_wl      wl     vss {c_wl_inner}
+cw_bl      bl     vss {c_bl_wire}
+cw_blb     blb    vss {c_blb_wire}
+cw_pre     pre_n  vss {c_pre_column}
+cw_sae     sae    vss {c_sae_column}
+cw_wden    wden   vss {c_wden_column}
+cw_latch   latch  vss {c_latch_column}
+cq         q      vss 10f
 .ends column_load
 """
 
@@ -311,7 +324,7 @@ def column_read_deck():
     """
     global TSTEP
     saved, TSTEP = TSTEP, 0.002
-    word = WORDS - 1
+    word = READ_ROW
     zero, one = [0] * BITS, [1] * BITS
     cycles = [(0, word, zero)]
     for index in range(5):
@@ -327,6 +340,7 @@ def column_read_deck():
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 .include cells/periphery.spice
 .include build/gl/sequencer_fastwake.spice
 {COLUMN_LOAD}
@@ -346,10 +360,13 @@ cq15 q15 0 10f
 """
     for column in range(BITS - 1):
         text += f"xload{column} wl{word} pre_n sae wden latch d15 q{column} vdd vddp 0 column_load\n"
-    text += "* the 15 other columns on every wordline: two access gates and 2.5 um of wire a column\n"
+    text += ("* the 15 other columns on every closed row: two access gates and the drawn\n"
+             "* column's wiring, while the read row's gates are simulated in column_load\n")
     for row in range(WORDS):
-        load = "7.5f" if row == word else "35f"
-        text += f"cw_wl{row} wl{row} 0 {load}\n"
+        if row == word:
+            continue
+        wire = "c_wl_edge" if row in (0, WORDS - 1) else "c_wl_inner"
+        text += f"cw_wl{row} wl{row} 0 {{15 * ({wire} + c_wl_gates)}}\n"
     text += f"""xbias ibias_src bias_source
 vbias ibias_src ibias 0
 xtrim trim0 trim1 trim2 trim_pins
@@ -358,8 +375,8 @@ xtrim trim0 trim1 trim2 trim_pins
     text += """
 * ---------------------------------------------------------------- cell states
 * The first read comes before any write, so the cells start from the
-* operating point with one storage node set by .ic (without uic): word 15
-* holds 0 in every column, the other words alternate.
+* operating point with one storage node set by .ic (without uic): the read
+* word holds 0 in every column, the other words alternate.
 """
     for row in range(WORDS):
         value = "0" if row == word or row % 2 else "{vdd}"
@@ -399,9 +416,9 @@ xtrim trim0 trim1 trim2 trim_pins
     fall_a, fall_c = window(fall_read, -0.3, 0.3)
     _, fall_q = window(fall_read, -0.3, SAMPLE)
     unselected = "\n".join(f"let level = vecmax(v(wl{row})[{first},{last}])\nlet highest = highest + (level - highest) * (level gt highest)"
-                            for row in range(WORDS - 1))
+                            for row in range(WORDS) if row != word)
     wave_a, wave_b = window(rise_read, -0.5, SAMPLE)
-    wave = {"clk": "v(clk)", f"wl{word}": f"v(wl{word})", "vwl": rail, "bl": "v(xcritical.bl)",
+    wave = {"clk": "v(clk)", "wordline": f"v(wl{word})", "vwl": rail, "bl": "v(xcritical.bl)",
             "blb": "v(xcritical.blb)", "sae": "v(sae)", "q15": "v(q15)"}
     wave_slices = "\n".join(f"let wave_{name} = {vector}[{wave_a},{wave_b}]" for name, vector in wave.items())
     wave_copies = "\n".join(f"let {name} = {{$wave_plot}}.wave_{name}" for name in wave)
@@ -511,6 +528,7 @@ def wakeup_deck():
 * still holds the pattern set by .ic when it is first read.
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 .include cells/periphery.spice
 .include cells/bomreadguard_core.spice
 .include benches/lib/sequencer_rtl.spice

@@ -19,11 +19,13 @@ xbuf_wlen  wlen_n seq_wlen_n vddp vss sg13g2_buf_2
 xbuf_sae   sae    seq_sae    vddp vss sg13g2_buf_4
 xbuf_wden  wden   seq_wden   vddp vss sg13g2_buf_4
 
-* phase line wires: 16 columns of 2.5 um plus 20 um of routing, 0.2 fF/um
-cw_latch latch  vss 12f
-cw_pre   pre_n  vss 12f
-cw_sae   sae    vss 12f
-cw_wden  wden   vss 12f
+* Phase lines across sixteen columns at the drawn pitch, estimated in
+* benches/lib/array_loads.spice, which every deck that holds this cell
+* includes. Each column's own part is in its extraction.
+cw_latch latch  vss {c_phase_route}
+cw_pre   pre_n  vss {c_phase_route}
+cw_sae   sae    vss {c_phase_route}
+cw_wden  wden   vss {c_phase_route}
 cw_wlen  wlen_n vss 4f
 
 * ---------------------------------------------------------------- decoder

@@ -56,7 +56,7 @@ def run(workdir, name, title, header, netlist, body):
 
 
 def extracted_names(text, instance="xcol"):
-    """Probes into the column as the extraction names them (xcell15.q is xcell15_q)."""
+    """Probes into the column as the extraction names them (xcell14.q is xcell14_q)."""
     return re.sub(rf"\b{instance}\.([\w.]+)", lambda match: f"{instance}." + match.group(1).replace(".", "_"), text)
 
 
@@ -142,9 +142,9 @@ def bitline_load(workdir, name, header, netlist_path, netlist):
 
 def wire_loads(netlist):
     """Capacitors that put the drawn column's wordline and SAE wiring into the timing run."""
-    c_wl = bitline.wire_capacitance(netlist, COLUMN, "wl15")
+    c_wl = bitline.wire_capacitance(netlist, COLUMN, "wl14")
     c_sae = bitline.wire_capacitance(netlist, COLUMN, "sae")
-    return f"cwire_wl wl15 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
+    return f"cwire_wl wl14 0 {c_wl:.5g}\ncwire_sae sae 0 {c_sae:.5g}\n"
 
 
 # ------------------------------------------------------------------------

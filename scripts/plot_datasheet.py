@@ -229,7 +229,7 @@ def load_trim(runs):
 
 def load_read(runs):
     folder = runs / READ_RUN
-    time, columns = read_table(folder / "column_read_wave.txt", ["clk", "wl15", "vwl", "bl", "blb", "sae", "q15"],
+    time, columns = read_table(folder / "column_read_wave.txt", ["clk", "wordline", "vwl", "bl", "blb", "sae", "q15"],
                                min_rows=100)
     return {"time_ns": time * 1e9, "wave": columns, "access_ns": read_figure(folder / "run.log", "t_access_rise_ns"),
             "view": read_view(folder / "cells.spice"), "folder": shown(folder)}
@@ -321,7 +321,7 @@ def draw_read(plt, data, path):
     figure, axes = plt.subplots(4, 1, figsize=(WIDTH_INCHES, 6.8), sharex=True)
     axes[0].plot(time, wave["clk"], lw=1.0, label="CLK")
     axes[0].plot(time, wave["sae"], lw=1.0, label="SAE")
-    axes[1].plot(time, wave["wl15"], lw=1.0, label="WL15")
+    axes[1].plot(time, wave["wordline"], lw=1.0, label="WL")
     axes[1].plot(time, wave["vwl"], "k:", lw=1.0, label="VWL")
     axes[2].plot(time, wave["bl"], lw=1.0, label="BL")
     axes[2].plot(time, wave["blb"], lw=1.0, label="BLB")

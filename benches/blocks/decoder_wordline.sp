@@ -4,6 +4,7 @@ decoder_wordline  row decoder opening word 5 into 16 cells a row
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 
 * ---------------------------------------------------------------- supplies
 vsupply   vdd_src  0 {vdd}
@@ -44,29 +45,30 @@ xdec a0 a1 a2 a3 latch wlen_n
 + vwl vddp 0 row_decoder
 
 * ---------------------------------------------------------------- wordline loads
-* Every row carries 35 um of wire at 0.2 fF/um. Word 5 opens, word 10 is
+* Every row carries the wiring of sixteen drawn columns
+* (benches/lib/array_loads.spice). Word 5 opens, word 10 is
 * the word on the pins while the latch holds, and words 1 and 4 share a
 * predecoded line with word 5. These four carry their 16 cells, which
 * start with q low, so word 5 opens conducting access devices as in a
 * read. The other rows carry wire only, which leaves them more exposed to
 * coupling and keeps the operating point affordable. Bitlines sit
 * precharged at VDD.
-cw_wl0  wl0  0 7f
-cw_wl1  wl1  0 7f
-cw_wl2  wl2  0 7f
-cw_wl3  wl3  0 7f
-cw_wl4  wl4  0 7f
-cw_wl5  wl5  0 7f
-cw_wl6  wl6  0 7f
-cw_wl7  wl7  0 7f
-cw_wl8  wl8  0 7f
-cw_wl9  wl9  0 7f
-cw_wl10 wl10 0 7f
-cw_wl11 wl11 0 7f
-cw_wl12 wl12 0 7f
-cw_wl13 wl13 0 7f
-cw_wl14 wl14 0 7f
-cw_wl15 wl15 0 7f
+cw_wl0  wl0  0 {16 * c_wl_edge}
+cw_wl1  wl1  0 {16 * c_wl_inner}
+cw_wl2  wl2  0 {16 * c_wl_inner}
+cw_wl3  wl3  0 {16 * c_wl_inner}
+cw_wl4  wl4  0 {16 * c_wl_inner}
+cw_wl5  wl5  0 {16 * c_wl_inner}
+cw_wl6  wl6  0 {16 * c_wl_inner}
+cw_wl7  wl7  0 {16 * c_wl_inner}
+cw_wl8  wl8  0 {16 * c_wl_inner}
+cw_wl9  wl9  0 {16 * c_wl_inner}
+cw_wl10 wl10 0 {16 * c_wl_inner}
+cw_wl11 wl11 0 {16 * c_wl_inner}
+cw_wl12 wl12 0 {16 * c_wl_inner}
+cw_wl13 wl13 0 {16 * c_wl_inner}
+cw_wl14 wl14 0 {16 * c_wl_inner}
+cw_wl15 wl15 0 {16 * c_wl_edge}
 
 xw1_c0  vdd vdd wl1  vdd 0 bitcell
 xw1_c1  vdd vdd wl1  vdd 0 bitcell

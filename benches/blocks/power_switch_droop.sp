@@ -3,6 +3,8 @@ power_switch_droop  VDDP droop while 16 sense amplifiers fire
 * power_switch_droop.sp  VDDP through the header into a sense burst
 * ------------------------------------------------------------------------
 
+.include benches/lib/array_loads.spice
+
 * ---------------------------------------------------------------- supplies
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -18,13 +20,14 @@ rdom vddp 0 7.06k
 
 * ---------------------------------------------------------------- sense enable
 * SAE is high for two steps through the kit buffer that drives it in the
-* core, with 12 fF of phase line. The first read at 1 ns only sets the
+* core, with the phase line across the array and each drawn column's part of
+* it (benches/lib/array_loads.spice). The first read at 1 ns only sets the
 * output latches, which start unresolved. The bitline split then reverses,
 * so every Q toggles in the measured read one macro cycle later, at 11 ns.
 vsae sae_src 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 11n 0 11.05n {vdd} 13.5n {vdd} 13.55n 0)
 rsae sae_src sae_in 100
 xbuf_sae sae sae_in vddp 0 sg13g2_buf_4
-cw_sae sae 0 12f
+cw_sae sae 0 {c_phase_route + 16 * c_sae_column}
 
 * ---------------------------------------------------------------- sense amplifiers
 * Each column sees 100 mV of bitline split, with the bitline as 20 fF behind

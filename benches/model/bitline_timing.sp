@@ -4,23 +4,24 @@ bitline_timing  wordline and SAE edges of one read for the bitline model
 * ------------------------------------------------------------------------
 * The read of column_split with the critical column replaced by the load
 * that its cell and sense amplifier put on the row and on SAE. The drawn
-* column's wire capacitance on wl15 and sae is added by
+* column's wire capacitance on wl14 and sae is added by
 * scripts/model_bitline.py from the extracted netlist.
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
+.include benches/lib/array_loads.spice
 .include benches/lib/single_read.spice
 
 * ---------------------------------------------------------------- critical column's gates
-xedge15 wl15 pre_n sae vdd vddp 0 column_edge
+xedge_read wl14 pre_n sae vdd vddp 0 column_edge
 
-.save v(wl15) v(sae) v(vwl)
+.save v(wl14) v(sae) v(vwl)
 
 .control
 tran 2p 4.5n 0 20p
-linearize v(wl15) v(sae) v(vwl)
-meas tran t_wordline when v(wl15) = 0.05 rise = 1
+linearize v(wl14) v(sae) v(vwl)
+meas tran t_wordline when v(wl14) = 0.05 rise = 1
 meas tran t_sense when v(sae) = half rise = 1
-let wordline = v(wl15)
+let wordline = v(wl14)
 wrdata wordline.txt wordline
 echo "t_wordline_s = $&t_wordline"
 echo "t_sense_s = $&t_sense"
