@@ -379,6 +379,25 @@ models.
    200 ps; the figures stayed the same and the run took 1,168 s (13,868
    against 21,784 timepoints).
 
+5.5 Split under mismatch on the drawn array's loads
+   The benches loaded the read row with 7.5 fF for the other fifteen
+   columns, a 2.5 um pitch, read row 15, the lightest, and gave the phase
+   lines 12 fF. The drawn column is 7.065 um wide, and its extraction gives
+   2.81 fF of wordline wiring a column on rows 1 to 14 and 2.32 fF on SAE
+   inside each column. With those loads (commit 7443948, schematic
+   periphery and extracted column, row 14 read, SAE still placed by a
+   source in the single-read bench), column_split at slow gave a nominal
+   split of 135.2 mV with the wordline rising in 214 ps (10 to 90 %) and
+   SAE 0.250 ns after it, and a mean minus three sigma of 55.3 mV over 50
+   samples, against the 80 mV of the project's row. The heavier SAE line
+   slowed SAE's buffer as much as the wordline, so the gap barely moved,
+   but the weak cell no longer keeps the split. column_read at slow gave
+   an access time of 3.658 ns at -40 C and 3.650 ns at 85 C, with 395.8 mV
+   at SAE 0.556 ns after the wordline, so the macro keeps its margin while
+   the bench that holds it under mismatch does not. No SAE placed by a
+   clock edge follows the wordline and the cell at every corner, so SAE now
+   comes from a replica bitline (section 7).
+
 6. Layout
 =========
 
