@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------
 # config.mk  ORFS design configuration of the sequencer
 # ------------------------------------------------------------------------
-# FLOW_DIR and PROJECT_DIR come from flow/run.sh.
+# FLOW_DIR and PROJECT_DIR come from flow/run.sh, and so does
+# VERILOG_TOP_PARAMS for the fast wake-up variant (WAKE_CYCLES 4).
 
 # ---------------------------------------------------------------- design
 export DESIGN_NAME        = sequencer
@@ -13,8 +14,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sequencer.sdc
 
 # The clock AND, the sense NOR3, the step flop and the phase NAND are typed
-# to the same kit cells as synth/sequencer.ys, held from the timing repair
-# after the clock tree (post_cts.tcl), and checked in the routed netlist.
+# to kit cells in synthesis, held from the timing repair after the clock
+# tree (post_cts.tcl), and checked in the routed netlist.
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/kit_cells.tcl
 
 # ---------------------------------------------------------------- corners
@@ -33,16 +34,18 @@ export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
-# Every output drives one kit buffer in the periphery, and the gate-level
-# view that the transistor benches simulate has no buffer before it, so
-# only the inputs are buffered.
+# Every output drives one kit buffer in the periphery over a short wire,
+# so only the inputs are buffered. A buffer on an output would add a stage
+# to each phase line.
 export BUFFER_PORTS_ARGS = -inputs
 
 # ---------------------------------------------------------------- clock tree
 # Liberty limits fanout to 8, which binds the tree's leaves as well.
+# pre_cts.tcl builds a tree only on a clock net with more loads than that.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export SEQUENCER_SDC          = $(SDC_FILE)
 

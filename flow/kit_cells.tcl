@@ -1,13 +1,16 @@
 # ------------------------------------------------------------------------
 # kit_cells.tcl  retype the sequencer's hand-placed gates to kit cells
 # ------------------------------------------------------------------------
+# Each retyped instance is marked kit_cell. The attribute reaches the
+# synthesised netlist, from which post_cts.tcl holds the instances and
+# flow_report.py checks them in the routed netlist.
 foreach {module cell} {
     clock_and  sg13g2_and2_1
     clock_nor3 sg13g2_nor3_1
     step_flop  sg13g2_dfrbp_1
     phase_nand sg13g2_nand2_1
 } {
-    select -assert-count 1 sequencer/t:${module}*
+    setattr -set kit_cell 1 sequencer/t:${module}*
     chtype -set $cell sequencer/t:${module}*
     delete ${module}*
 }

@@ -6,10 +6,15 @@
 set ::clock_tree_built 1
 read_sdc $::env(SEQUENCER_SDC)
 
-# The retyped gates keep their kit cells through the timing repair. They
-# are held only from here on, because the placer's fanout repair must still
-# buffer the reset net into the step flop.
-foreach name {wake_gate sense_gate step2 wordline_gate} {
+# The retyped gates (marked kit_cell in synthesis) keep their kit cells and
+# pins through the timing repair, since the constraints name their pins.
+# They are held only from here on, because the placer's fanout repair must
+# still buffer the reset net into the step flop.
+set file [open $::env(RESULTS_DIR)/1_2_yosys.v]
+set synthesised [read $file]
+close $file
+foreach {match name} [regexp -all -inline {\(\*\s*kit_cell\s*=[^*]*\*\)\s*(?:\(\*[^*]*\*\)\s*)*\S+\s+(\S+)\s*\(} $synthesised] {
+    puts "post_cts: $name keeps its kit cell"
     set_dont_touch [get_cells $name]
 }
 

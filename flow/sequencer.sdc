@@ -73,7 +73,10 @@ set_input_delay {*}$outside -min 0.60 [get_ports we]
 
 # RST_N and PD are asynchronous. The bound lets every flop leave reset within
 # one step of the others. A release that misses an edge costs the wake-up
-# count one cycle, while the counter holds at idle until READY.
+# count one cycle, while the counter holds at idle until READY. The input
+# delay of zero only gives the ports a clock, so that no input is left
+# unconstrained, and the bound below replaces its setup check.
+set_input_delay 0 -clock clk [get_ports {rst_n pd}]
 set_max_delay 1.25 -ignore_clock_latency -from [get_ports {rst_n pd}]
 set_false_path -hold -from [get_ports {rst_n pd}]
 
@@ -94,6 +97,10 @@ set_output_delay {*}$outside -clock_fall -add_delay -max 0.25 [get_ports {sae wl
 set_output_delay {*}$outside -clock_fall -add_delay -min 0.00 [get_ports {sae wlen_n}]
 set_false_path -from [get_clocks sense_clk] -rise_to [get_clocks clk]
 set_false_path -from [get_clocks {clk write_open}] -fall_to [get_clocks clk] -through [get_ports {sae wlen_n}]
+
+# The sense flop is cleared before its one clock edge in step 1, so SAE only
+# rises at the sense clock. A fall launched by that clock is no path.
+set_false_path -from [get_clocks sense_clk] -fall_through [get_pins {sae$_DFF_PN0_/Q}]
 
 # ---------------------------------------------------------------- sense flop clear
 # s3 releases the sense flop's clear at the launching edge, and the sense
