@@ -25,8 +25,11 @@ read_spef $::env(SPEF)
 
 # ---------------------------------------------------------------- reports
 # Every endpoint's worst path, which flow_report.py reads, and the worst
-# slack that it checks them against.
+# slack that it checks them against. The markers let it find the setup
+# check's warnings, and an empty section between them.
+puts "==== check_setup"
 check_setup -verbose
+puts "==== end of check_setup"
 foreach side {max min} {
     report_checks -path_delay $side -group_path_count 1000 -endpoint_path_count 1 \
         -format full_clock_expanded -digits 4

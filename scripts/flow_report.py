@@ -7,19 +7,18 @@ import re
 import sys
 from pathlib import Path
 
-# The retyped gates of rtl/sequencer.sv and their kit cells (synth/sequencer.ys)
-KIT_CELLS = {
-    "wake_gate": "sg13g2_and2_1",
-    "sense_gate": "sg13g2_nor3_1",
-    "step2": "sg13g2_dfrbp_1",
-    "wordline_gate": "sg13g2_nand2_1",
-}
-
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 SLACK = re.compile(rf"^\s*{NUMBER}\s+slack \((MET|VIOLATED)\)\s*$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 BORROW = re.compile(rf"^\s*(max|actual) time borrow\s+{NUMBER}\s*$")
 ROUND = 1.5e-4
+
+# Lines that flow/corner_timing.tcl prints around check_setup
+CHECK_BEGIN = "==== check_setup"
+CHECK_END = "==== end of check_setup"
+
+# Synthesis marks the retyped gates of rtl/sequencer.sv (flow/kit_cells.tcl)
+KIT_CELL = re.compile(r"\(\*\s*kit_cell\s*=[^*]*\*\)\s*(?:\(\*[^*]*\*\)\s*)*(\w+)\s+\\?([\w$\[\]]+)\s*\(")
 
 
 class ReportError(Exception):
@@ -101,6 +100,30 @@ def parse_timing(text):
     return result
 
 
+def check_setup(text):
+    """Refuse every warning that check_setup printed, each with its list of pins or ports."""
+    lines = text.splitlines()
+    begins = [index for index, line in enumerate(lines) if line.strip() == CHECK_BEGIN]
+    ends = [index for index, line in enumerate(lines) if line.strip() == CHECK_END]
+    if not begins or not ends:
+        raise ReportError("the report holds no check_setup section")
+    if len(begins) > 1 or len(ends) > 1 or ends[0] < begins[0]:
+        raise ReportError("the report's check_setup section is garbled")
+    warnings = []
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        if re.match(r"(Warning|Error)\b|\[(WARNING|ERROR)\b", line):
+            warnings.append([line.strip()])
+        elif line[0] in " \t" and warnings:
+            warnings[-1].append(line.strip())
+        else:
+            raise ReportError(f"check_setup: unread line '{line.strip()}'")
+    if warnings:
+        raise ReportError("check_setup: " + "; ".join(
+            f"{first} ({', '.join(items)})" if items else first for first, *items in warnings))
+
+
 # ---------------------------------------------------------------- routing
 def parse_drc(report, log):
     """Detailed-route violations in the router's report, checked against its log."""
@@ -137,12 +160,50 @@ def parse_antennas(log):
 
 
 # ---------------------------------------------------------------- netlist
-def check_cells(netlist, expected=KIT_CELLS):
+def kit_cells(synthesised):
+    """The retyped gates and their kit cells, as synthesis marked them."""
+    expected = {}
+    for cell, name in KIT_CELL.findall(synthesised):
+        if name in expected:
+            raise ReportError(f"the synthesised netlist marks {name} twice")
+        expected[name] = cell
+    if not expected:
+        raise ReportError("the synthesised netlist marks no kit cell")
+    return expected
+
+
+def check_cells(netlist, expected):
     found = dict((name, cell) for cell, name in
                  re.findall(r"^\s*(\w+)\s+\\?([\w$\[\]]+)\s*\(", netlist, re.MULTILINE))
     for name, cell in expected.items():
         if found.get(name) != cell:
             raise ReportError(f"{name} is {found.get(name, 'missing')}, not {cell}")
+
+
+# ---------------------------------------------------------------- clock pin
+def parse_clock_load(text, net="clk"):
+    """Pin and wire capacitance (fF) on one net, as report_net gives them.
+
+    Each is a (low, high) pair over the rising and falling pin values.
+    """
+    if not re.search(r"^\s*capacitance 1fF\s*$", text, re.MULTILINE):
+        raise ReportError("clock load report: capacitance is not in fF")
+    starts = [match.end() for match in re.finditer(rf"^Net {re.escape(net)}\s*$", text, re.MULTILINE)]
+    if len(starts) != 1:
+        raise ReportError(f"clock load report: {len(starts)} reports of net {net}")
+    body = text[starts[0]:].split("\n\n")[0]
+    figures = {}
+    for kind in ("Pin", "Wire"):
+        found = re.findall(rf"^\s*{kind} capacitance:\s*(\S+?)(?:-(\S+))?\s*$", body, re.MULTILINE)
+        if len(found) != 1:
+            raise ReportError(f"clock load report: no single {kind.lower()} capacitance of {net}")
+        low, high = found[0]
+        low = number(low, f"{kind.lower()} capacitance")
+        high = number(high, f"{kind.lower()} capacitance") if high else low
+        if low < 0 or high < low:
+            raise ReportError(f"clock load report: {kind.lower()} capacitance {low} to {high}")
+        figures[kind.lower()] = (low, high)
+    return figures
 
 
 # ---------------------------------------------------------------- main
@@ -153,33 +214,66 @@ def read(path):
         raise ReportError(f"{path}: {error.strerror}") from None
 
 
+def named(entries, option):
+    """NAME=PATH entries of one option, at most one for each name."""
+    found = {}
+    for entry in entries or []:
+        name, _, path = entry.partition("=")
+        if not name or not path:
+            raise ReportError(f"{option} {entry}: give NAME=PATH")
+        if name in found:
+            raise ReportError(f"{option} names {name} twice")
+        found[name] = path
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--timing", action="append", required=True, metavar="CORNER=REPORT")
-    parser.add_argument("--drc", required=True)
-    parser.add_argument("--route-log", required=True)
-    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--timing", action="append", required=True, metavar="NAME:CORNER=REPORT")
+    parser.add_argument("--drc", action="append", required=True, metavar="NAME=REPORT")
+    parser.add_argument("--route-log", action="append", required=True, metavar="NAME=LOG")
+    parser.add_argument("--netlist", action="append", required=True, metavar="NAME=NETLIST")
+    parser.add_argument("--synthesised", action="append", required=True, metavar="NAME=NETLIST")
+    parser.add_argument("--clock-load", required=True, metavar="REPORT")
     args = parser.parse_args(argv)
 
     try:
-        check_cells(read(args.netlist))
-        worst = []
-        for entry in args.timing:
-            corner, _, path = entry.partition("=")
-            if not corner or not path:
-                raise ReportError(f"--timing {entry}: give CORNER=REPORT")
-            for check, (slack, endpoint) in parse_timing(read(path)).items():
-                print(f"{corner:5s} {check:5s} {slack:8.4f} ns at {endpoint}")
-                worst.append(slack)
-        log = read(args.route_log)
-        drc, antennas = parse_drc(read(args.drc), log), parse_antennas(log)
-        print(f"detailed route: {drc} DRC, antenna: {antennas} nets")
+        timing = {}
+        for key, path in named(args.timing, "--timing").items():
+            name, _, corner = key.partition(":")
+            if not name or not corner:
+                raise ReportError(f"--timing {key}={path}: give NAME:CORNER=REPORT")
+            timing.setdefault(name, {})[corner] = path
+        files = {option: named(getattr(args, option.replace("-", "_")), f"--{option}")
+                 for option in ("drc", "route-log", "netlist", "synthesised")}
+        for option, paths in files.items():
+            if set(paths) != set(timing):
+                raise ReportError(f"--{option} names {', '.join(sorted(paths)) or 'nothing'}, "
+                                  f"--timing {', '.join(sorted(timing))}")
+
+        worst, violations = [], 0
+        for name in sorted(timing):
+            check_cells(read(files["netlist"][name]), kit_cells(read(files["synthesised"][name])))
+            for corner, path in timing[name].items():
+                text = read(path)
+                check_setup(text)
+                for check, (slack, endpoint) in parse_timing(text).items():
+                    print(f"{name:18s} {corner:5s} {check:5s} {slack:8.4f} ns at {endpoint}")
+                    worst.append(slack)
+            log = read(files["route-log"][name])
+            drc, antennas = parse_drc(read(files["drc"][name]), log), parse_antennas(log)
+            print(f"{name:18s} detailed route: {drc} DRC, antenna: {antennas} nets")
+            violations += drc + antennas
+        clock = parse_clock_load(read(args.clock_load))
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
 
+    pins, wire = clock["pin"], clock["wire"]
+    print(f"clk pin: {pins[0]:.2f} to {pins[1]:.2f} fF of pins and {wire[1]:.2f} fF of wire at typical Liberty")
     print(f"worst_slack_ns = {min(worst):.4f}")
-    print(f"route_violations = {drc + antennas}")
+    print(f"route_violations = {violations}")
+    print(f"clk_pin_cap_ff = {pins[1] + wire[1]:.2f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # test_flow_report.py  figures read from the sequencer's flow reports
 # ------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -15,16 +16,32 @@ FAST = (CASES / "flow_timing_fast.rpt").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
 LOG = (CASES / "flow_route.log").read_text()
 NETLIST = (CASES / "flow_netlist.v").read_text()
+SYNTHESISED = (CASES / "flow_synthesised.v").read_text()
+CHECK = (CASES / "flow_check_setup.rpt").read_text()
+CLOCK = (CASES / "flow_clock_load.rpt").read_text()
+KIT_CELLS = {"sense_gate": "sg13g2_nor3_1", "step2": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
+             "wordline_gate": "sg13g2_nand2_1"}
 
 
-def arguments(tmp_path, slow=SLOW, fast=FAST, drc=DRC, log=LOG, netlist=NETLIST):
-    files = {"slow.rpt": slow, "fast.rpt": fast, "drc.rpt": drc, "route.log": log, "final.v": netlist}
-    for name, text in files.items():
+def arguments(tmp_path, slow=SLOW, fast=FAST, drc=DRC, log=LOG, netlist=NETLIST, synthesised=SYNTHESISED,
+              clock=CLOCK, name="sequencer"):
+    files = {"slow.rpt": slow, "fast.rpt": fast, "drc.rpt": drc, "route.log": log, "final.v": netlist,
+             "synth.v": synthesised, "clock.rpt": clock}
+    folder = tmp_path / name
+    folder.mkdir(exist_ok=True)
+    for file, text in files.items():
         if text is not None:
-            (tmp_path / name).write_text(text)
-    return ["--timing", f"slow={tmp_path / 'slow.rpt'}", "--timing", f"fast={tmp_path / 'fast.rpt'}",
-            "--drc", str(tmp_path / "drc.rpt"), "--route-log", str(tmp_path / "route.log"),
-            "--netlist", str(tmp_path / "final.v")]
+            (folder / file).write_text(text)
+    return ["--timing", f"{name}:slow={folder / 'slow.rpt'}", "--timing", f"{name}:fast={folder / 'fast.rpt'}",
+            "--drc", f"{name}={folder / 'drc.rpt'}", "--route-log", f"{name}={folder / 'route.log'}",
+            "--netlist", f"{name}={folder / 'final.v'}", "--synthesised", f"{name}={folder / 'synth.v'}",
+            "--clock-load", str(folder / "clock.rpt")]
+
+
+def two_variants(tmp_path, **second):
+    first = arguments(tmp_path)
+    other = arguments(tmp_path, name="sequencer_fastwake", **second)
+    return first[:-2] + other
 
 
 def figures(output):
@@ -91,6 +108,53 @@ def test_infinite_worst_fails():
         report.parse_timing(SLOW.replace("worst slack min 0.2602", "worst slack min inf"))
 
 
+# ---------------------------------------------------------------- check_setup
+def test_clean_check_setup_passes():
+    report.check_setup(SLOW)
+    report.check_setup(FAST)
+
+
+def test_unconstrained_endpoints_fail():
+    with pytest.raises(report.ReportError, match=r"2 unconstrained endpoints\. \(sae, wlen_n\)"):
+        report.check_setup(CHECK)
+
+
+def test_missing_input_delay_fails():
+    with pytest.raises(report.ReportError, match=r"missing set_input_delay\. \(pd, rst_n\)"):
+        report.check_setup(CHECK)
+
+
+@pytest.mark.parametrize("warning", [
+    "Warning: There is 1 combinational loop in the design.",
+    "Warning: There are 3 unclocked register/latch pins.",
+    "[WARNING STA-0999] a warning of another kind",
+])
+def test_any_other_warning_fails(warning):
+    text = SLOW.replace("==== end of check_setup", f"{warning}\n  s3$_DFF_PN0_/CLK\n==== end of check_setup")
+    with pytest.raises(report.ReportError, match=re.escape(warning)):
+        report.check_setup(text)
+
+
+def test_warnings_outside_the_section_are_not_read():
+    report.check_setup("[WARNING STA-1551] 'sense_gate/B' is not a valid endpoint.\n" + SLOW)
+
+
+def test_missing_check_setup_section_fails():
+    with pytest.raises(report.ReportError, match="no check_setup section"):
+        report.check_setup(SLOW.replace("==== check_setup\n", ""))
+
+
+def test_check_setup_section_twice_fails():
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.check_setup(SLOW + "==== check_setup\n==== end of check_setup\n")
+
+
+def test_unread_line_in_check_setup_fails():
+    text = SLOW.replace("==== end of check_setup", "no clocks found\n==== end of check_setup")
+    with pytest.raises(report.ReportError, match="unread line 'no clocks found'"):
+        report.check_setup(text)
+
+
 # ---------------------------------------------------------------- routing
 def test_drc_count():
     assert report.parse_drc(DRC, LOG) == 2
@@ -125,13 +189,55 @@ def test_antenna_check_missing_fails():
 
 
 # ---------------------------------------------------------------- netlist
+def test_kit_cells_read_from_synthesis():
+    assert report.kit_cells(SYNTHESISED) == KIT_CELLS
+
+
+def test_unmarked_synthesis_fails():
+    with pytest.raises(report.ReportError, match="marks no kit cell"):
+        report.kit_cells(SYNTHESISED.replace("kit_cell", "keep"))
+
+
 def test_kit_cells_found():
-    report.check_cells(NETLIST)
+    report.check_cells(NETLIST, KIT_CELLS)
 
 
 def test_resized_kit_cell_fails():
     with pytest.raises(report.ReportError, match="wordline_gate is sg13g2_nand2_2"):
-        report.check_cells(NETLIST.replace("sg13g2_nand2_1 wordline_gate", "sg13g2_nand2_2 wordline_gate"))
+        report.check_cells(NETLIST.replace("sg13g2_nand2_1 wordline_gate", "sg13g2_nand2_2 wordline_gate"),
+                           KIT_CELLS)
+
+
+def test_lost_kit_cell_fails():
+    with pytest.raises(report.ReportError, match="step2 is missing"):
+        report.check_cells(NETLIST.replace("sg13g2_dfrbp_1 step2", "sg13g2_dfrbp_1 step2_1"), KIT_CELLS)
+
+
+# ---------------------------------------------------------------- clock pin
+def test_clock_load_known_answer():
+    load = report.parse_clock_load(CLOCK)
+    assert load["pin"] == (pytest.approx(15.0650), pytest.approx(18.6333))
+    assert load["wire"] == (pytest.approx(11.2946), pytest.approx(11.2946))
+
+
+def test_clock_load_in_pf_fails():
+    with pytest.raises(report.ReportError, match="not in fF"):
+        report.parse_clock_load(CLOCK.replace("capacitance 1fF", "capacitance 1pF"))
+
+
+def test_clock_load_without_wire_fails():
+    with pytest.raises(report.ReportError, match="no single wire capacitance"):
+        report.parse_clock_load(CLOCK.replace(" Wire capacitance: 11.2946\n", ""))
+
+
+def test_clock_load_of_another_net_fails():
+    with pytest.raises(report.ReportError, match="0 reports of net clk"):
+        report.parse_clock_load(CLOCK.replace("Net clk", "Net wake_clk"))
+
+
+def test_clock_load_garbled_fails():
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.parse_clock_load(CLOCK.replace("15.0650-18.6333", "15.0650-l8.6333"))
 
 
 # ---------------------------------------------------------------- figures
@@ -140,6 +246,44 @@ def test_main_prints_worst_over_corners(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert float(printed["worst_slack_ns"]) == pytest.approx(-0.1816)
     assert int(printed["route_violations"]) == 3
+    assert float(printed["clk_pin_cap_ff"]) == pytest.approx(18.6333 + 11.2946, abs=0.01)
+
+
+@pytest.mark.parametrize("worse", ["sequencer", "sequencer_fastwake"])
+def test_main_worst_over_variants(tmp_path, capsys, worse):
+    # one variant holds the worst hold, and both add their violations
+    slow = SLOW.replace("-0.1816   slack (VIOLATED)", " 0.3000   slack (MET)")
+    slow = slow.replace("worst slack max -0.1816", "worst slack max 0.0000")
+    fast = FAST.replace("0.1209   slack (MET)", "0.0100   slack (MET)")
+    fast = fast.replace("worst slack min 0.1209", "worst slack min 0.0100")
+    args = []
+    for name in ("sequencer", "sequencer_fastwake"):
+        args = args[:-2] + arguments(tmp_path, slow=slow, fast=fast if name == worse else FAST, name=name)
+    assert report.main(args) == 0
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["worst_slack_ns"]) == pytest.approx(0.0100)
+    assert int(printed["route_violations"]) == 6
+
+
+def test_main_variant_without_its_reports_fails(tmp_path, capsys):
+    args = two_variants(tmp_path)
+    index = args.index(next(arg for arg in args if arg.startswith("sequencer_fastwake=") and "drc" in arg))
+    del args[index - 1:index + 1]
+    assert report.main(args) == 1
+    assert "--drc names sequencer," in capsys.readouterr().err
+
+
+def test_main_check_setup_warning_fails(tmp_path, capsys):
+    fast = FAST.replace("==== check_setup\n==== end of check_setup\n", CHECK)
+    assert report.main(arguments(tmp_path, fast=fast)) == 1
+    output = capsys.readouterr()
+    assert "unconstrained endpoints" in output.err
+    assert "worst_slack_ns" not in output.out
+
+
+def test_main_missing_clock_load_fails(tmp_path, capsys):
+    assert report.main(arguments(tmp_path, clock=None)) == 1
+    assert "clock.rpt" in capsys.readouterr().err
 
 
 def test_main_worst_in_either_corner(tmp_path, capsys):
