@@ -11,6 +11,10 @@ whose smallest of RSNM/90 mV and WM/100 mV is largest is chosen. cell_rsnm
 and cell_wm then run the chosen code and its neighbours as a check of the
 model. Every deck is built from $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR, where the record trim_record.rst is written, failures too.
+
+With --model-only it runs the operating points of the model alone, writes
+no record, and prints how far the best code lies from the set one
+(trim_code_distance), which CI holds at zero.
 """
 
 import datetime
@@ -321,7 +325,12 @@ def view(netlist_text):
     return "generator schematic"
 
 
-def main():
+def main(argv=()):
+    model_only = "--model-only" in argv
+    unknown = [word for word in argv if word != "--model-only"]
+    if unknown:
+        print(f"trim_choice: unknown argument {unknown[0]}", file=sys.stderr)
+        return 2
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -364,6 +373,19 @@ def main():
     worst = worst_ratios(predicted)
     best = None if failures else best_code(worst)
 
+    if model_only:
+        for code in CODES:
+            if worst[code] is not None:
+                print(f"trim_worst_ratio_k{code} = {worst[code][0]:.4f}")
+        for failure in failures:
+            print(f"trim_choice: {failure}", file=sys.stderr)
+        if best is None:
+            return 1
+        print(f"trim_best_code = {best}")
+        print(f"trim_code_set = {chosen}")
+        print(f"trim_code_distance = {abs(best - chosen)}")
+        return 0
+
     # ---------------------------------------------------------------- transistor check
     if best is not None:
         codes = neighbours(best)
@@ -400,4 +422,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

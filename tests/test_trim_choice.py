@@ -224,3 +224,39 @@ def test_record_lists_failures():
 def test_view():
     assert choice.view("* The cells\n* wl_generator, extracted by Magic\n") == "extracted generator"
     assert choice.view("* The cells\n.subckt wl_generator a b\n") == "generator schematic"
+
+
+# ---------------------------------------------------------------- model-only run
+def test_model_only_rejects_an_unknown_argument(capsys):
+    assert choice.main(["--model"]) == 2
+    assert "unknown argument" in capsys.readouterr().err
+
+
+def test_model_only_needs_the_bench_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert choice.main(["--model-only"]) == 2
+    assert "not set" in capsys.readouterr().err
+
+
+def test_model_only_prints_the_distance_of_the_best_code(monkeypatch, tmp_path, capsys):
+    """Code 5 predicted best against the set code 3 prints a distance of 2, a failed run none."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setattr(choice, "chosen_code", lambda: 3)
+    logs = {"fit": "\n".join(f"{name} = 1" for name in choice.margins.FIT_NAMES),
+            "rail": "\n".join(f"trim code {code}\nrail_v = 1.0" for code in choice.CODES)}
+    monkeypatch.setattr(choice, "run", lambda workdir, name, *args: logs[name.split("_")[0]])
+    monkeypatch.setattr(choice, "predict", lambda fit, rails, supply: {code: {} for code in rails})
+    monkeypatch.setattr(choice, "worst_ratios",
+                        lambda predicted: {code: (1.0 + (code == 5), "") for code in choice.CODES})
+    assert choice.main(["--model-only"]) == 0
+    out = capsys.readouterr().out
+    assert "trim_best_code = 5" in out and "trim_code_distance = 2" in out
+
+    monkeypatch.setattr(choice, "worst_ratios", lambda predicted: {code: None for code in choice.CODES})
+    monkeypatch.setattr(choice, "best_code", lambda worst: None)
+    assert choice.main(["--model-only"]) == 1
+    assert "trim_code_distance" not in capsys.readouterr().out
