@@ -23,8 +23,13 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # ---------------------------------------------------------------- logic views
-# The fast wake-up count (4) is set here for Icarus and in synth/sequencer.ys
-# for Yosys, and the two must agree.
+# The gate-level views are the routed netlists of the stock flow, for the
+# product and for the fast wake-up count, each with its nets' wire
+# capacitance from the flow's SPEF. The fast count is set here for Icarus and
+# for the flow alike. Each flow run takes about a CPU minute on one core.
+FAST_WAKE   := 4
+FLOW_INPUTS := rtl/sequencer.sv $(wildcard flow/*)
+FLOW_RESULT  = build/flow/$*/orfs/results/ihp-sg13g2/sequencer/base
 VIEWS := build/sequencer_cosim.vvp build/sequencer_fastwake_cosim.vvp \
          build/gl/sequencer.spice build/gl/sequencer_fastwake.spice
 
@@ -36,17 +41,17 @@ build/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 build/sequencer_fastwake_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -P sequencer_cosim.WAKE_CYCLES=4 -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
+	iverilog -g2012 -P sequencer_cosim.WAKE_CYCLES=$(FAST_WAKE) -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-build/gl/stdcell.lib: $(LIBERTY)
-	@mkdir -p build/gl
-	ln -sf $(LIBERTY) $@
+build/flow/sequencer/routed.v: $(FLOW_INPUTS)
+	TMPDIR=/tmp flow/run.sh build sequencer
 
-build/gl/sequencer.v build/gl/sequencer_fastwake.v &: rtl/sequencer.sv synth/sequencer.ys build/gl/stdcell.lib
-	TMPDIR=/tmp yosys -q -l build/gl/sequencer.log -s synth/sequencer.ys
+build/flow/sequencer_fastwake/routed.v: $(FLOW_INPUTS)
+	TMPDIR=/tmp flow/run.sh build sequencer_fastwake WAKE_CYCLES=$(FAST_WAKE)
 
-build/gl/%.spice: build/gl/%.v scripts/gl2spice.py
-	$(PYTHON) scripts/gl2spice.py $< $@
+build/gl/%.spice: build/flow/%/routed.v scripts/gl2spice.py
+	$(PYTHON) scripts/gl2spice.py $< $@ --name $* --ports-from $(FLOW_RESULT)/1_2_yosys.v \
+	  --liberty $(LIBERTY) --spef $(FLOW_RESULT)/6_final.spef
 
 # ---------------------------------------------------------------- layout
 # Each drawn leaf is placed by its own KLayout script from the kit's PCells.
