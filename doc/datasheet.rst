@@ -94,9 +94,13 @@ pins.
      - in
      - 10 uA bias current sunk by the generator
 
-CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit, about
-17 fF. Its charge comes from the clock's driver and is not part of the power
-figure (about 19 uW at 800 MHz and 1.2 V).
+CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit with no
+buffer between. In the routed layout their Liberty pin capacitance at
+typical is 15.1 to 18.6 fF and the extracted wire adds 11.3 fF, so the pin
+carries about 30 fF (clk_pin_cap_ff = 29.93 in the sequencer_flow run on the
+layout that ``make build`` routed at commit efdda7a). Its charge comes from
+the clock's driver and is not part of the power figure (about 35 uW at
+800 MHz and 1.2 V).
 
 3. Operation and timing
 =======================
@@ -138,11 +142,14 @@ by the rising edge that starts it.
 ----------------
 
 CS is sampled by the sequencer's counter at every rising CLK edge, and WE by
-a latch that closes as the launching edge moves the counter. Their setup and
-hold are those that the sequencer's flow (flow/sequencer.sdc) constrains.
-A and D feed the transistor latches of the decoder and the write
-drivers, whose setup and hold are those that the benches run. RST_N and PD
-are asynchronous.
+a latch that closes as the launching edge moves the counter. The sequencer's
+flow (flow/sequencer.sdc) gives CS 0.6 ns of setup and 0.1 ns of hold and WE
+0.6 ns of each, measured from the CLK pin. CLK reaches the counter's
+flip-flops with no buffer, and their clock pins switch less than 1 ps after
+the CLK pin in the routed layout at both Liberty corners. A and D feed the
+transistor latches of the decoder and the write drivers, whose setup and
+hold are those that the benches run, and the benches' rules for WE cover
+the flow's. RST_N and PD are asynchronous.
 
 SAE is clocked by the falling CLK edge in step 1, so the time from the
 wordline to SAE depends on how long CLK is high. The benches run CLK high
@@ -158,9 +165,10 @@ benches run.
      - value
    * - CLK high time
      - 0.60 to 0.65 ns
-   * - CS setup before the launching edge, and low at the edge before it
+   * - CS setup before the launching edge at the CLK pin, and low at the edge
+       before it
      - 0.6 ns
-   * - CS hold after a rising CLK edge
+   * - CS hold after a rising edge at the CLK pin
      - 0.1 ns
    * - A, D and WE setup before the launching edge
      - 2.5 ns
