@@ -5,10 +5,11 @@
 # Liberty fanout limit, is left as placed. A tree there would only add
 # buffers that switch at every edge, so the tree builder gets the other
 # clock nets alone and is not called when there are none.
-set limit $::env(CTS_CLUSTER_SIZE)
+set ::fanout_limit $::env(CTS_CLUSTER_SIZE)
 set ::tree_nets {}
 
 # ---------------------------------------------------------------- clock nets
+# The timer runs once first, since is_clock reads the clock network it finds.
 sta::worst_slack_cmd max
 foreach net [get_nets *] {
     set name [get_full_name $net]
@@ -27,7 +28,7 @@ foreach net [get_nets *] {
     }
     if {!$clocked} continue
 
-    if {[llength $loads] > $limit} {
+    if {[llength $loads] > $::fanout_limit} {
         lappend ::tree_nets $name
         puts "pre_cts: $name has [llength $loads] loads and gets a tree"
     } else {
@@ -39,7 +40,7 @@ foreach net [get_nets *] {
 # The tree builder puts a buffer at every root. Where the clock's own gate
 # can drive the leaf buffers within the limit, that buffer is taken out
 # again, because READY launches from the wake-up clock into the free-running
-# clock's domain and every buffer ahead of it costs that path its setup.
+# clock's domain, where each buffer ahead of its flop is lost setup margin.
 rename clock_tree_synthesis stock_clock_tree_synthesis
 proc clock_tree_synthesis {args} {
     if {![llength $::tree_nets]} {
@@ -54,7 +55,7 @@ proc clock_tree_synthesis {args} {
         set root [get_cells -of_objects $loads]
         set leaves [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $root -filter "direction == output"]] \
                         -filter "direction == input"]
-        if {[llength $leaves] > $::env(CTS_CLUSTER_SIZE)} continue
+        if {[llength $leaves] > $::fanout_limit} continue
         puts "pre_cts: [get_full_name $root] leaves the root of $name"
         remove_buffers $root
     }

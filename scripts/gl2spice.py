@@ -286,7 +286,7 @@ def convert(verilog, kit_text, power="vddp", ground="vss", source="netlist", nam
                 raise NetlistError(f"{module}: nets {', '.join(missing)} have no SPEF capacitance")
             out += ["* ---------------------------------------------------------------- wire capacitance",
                     "* each net's total in the SPEF, coupling lumped to ground"]
-            for net in sorted(capacitance, key=lambda net: spice_name(net)):
+            for net in sorted(capacitance, key=spice_name):
                 if capacitance[net] > 0:
                     node = spice_name(net)
                     out.append(f"cspef_{node} {node} {ground} {capacitance[net] * 1e15:.4f}f")
