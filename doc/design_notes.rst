@@ -225,6 +225,30 @@ models.
    output hid that gate's own gating check, so the counter bits into it
    carry explicit data checks against CLK (flow/sequencer.sdc).
 
+3.14 WLEN_N short of setup once CLK lost its tree
+   With CLK left unbuffered (flow/pre_cts.tcl), the routed sequencer missed
+   setup at the slow Liberty corner by 0.0745 ns at WLEN_N. The timer
+   counted a falling SAE launched by the sense clock, which the old tree's
+   skew had hidden (the counter flops were clocked 0.12 ns after the sense
+   NOR3). SAE cannot fall at that edge, because the sense flop is cleared
+   before its one clock edge in step 1, so that edge is a false path in
+   flow/sequencer.sdc.
+
+3.15 READY short of setup behind the wake-up tree
+   The wake-up clock's AND gate, the tree builder's root buffer and a leaf
+   buffer delayed READY's launch by 0.49 ns, while the counter's clock
+   has no buffer, and READY into s3 missed setup at the slow Liberty corner
+   by 0.0132 ns. buf_4 in that tree reached only +0.0007 ns. The root buffer
+   is taken out after the tree is built, so the AND gate drives the two
+   leaf buffers, and the worst slack became 0.058 ns.
+
+3.16 Asynchronous inputs reported as unconstrained
+   check_setup warned that RST_N and PD had no input delay, since only
+   set_max_delay bounds them, and the report parser had ignored the
+   warning. Both now carry a zero input delay on CLK, the set_max_delay and
+   hold false path still govern them, and scripts/flow_report.py fails on
+   any check_setup warning.
+
 4. Benches and model
 ====================
 
@@ -355,7 +379,7 @@ models.
    Yosys had built WLEN_N from two o21ai levels, so the wordline came
    1.425 ns after the step 1 edge instead of about 1.16 ns. WLEN_N is now a
    retyped NAND2 of step 2 and the wordline's permission (``phase_nand`` in
-   rtl/sequencer.sv, kept by synth/sequencer.ys), and the wordline comes
+   rtl/sequencer.sv, kept through synthesis as a kit cell), and the wordline comes
    1.162 ns after the edge.
 
 5.2 Split under mismatch short with a fast SAE buffer
