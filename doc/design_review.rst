@@ -255,6 +255,131 @@ from the plan, the specification and the change alone before it was built.
      - Project rows split_sag_ratio (column_read) and sense_split_mismatch
        (column_split).
 
+1.1 Self-timed read before it was built
+---------------------------------------
+
+The self-timed read (replica row and replica column, sense timer, Q taken from
+the StrongARM's outputs, wider wordline drivers and a larger rail reservoir)
+was reviewed before it was built, from its design, the specification and the
+plan. Its cases were worked at the five corners by hand and with decks of the
+review's own, all on schematics with the kit's PSP models. These were the
+design's prototype read of row 14 with the replica path and the loads of the
+other fifteen columns, the project's VDDP droop and sense offset stimuli with
+the new circuits in them, and the generator with two rows on its rail.
+macro_power and macro_leakage were run on commit 92da89d (extracted column,
+schematic periphery, routed sequencer).
+
+The sequences of a read, a write, back-to-back cycles, PD and reset hold as
+designed. sae_en is high in the counter states 1000, 1100, 1110 and 1111 of a
+read, WLEN_N is low in 1100 and 1110, and the write flag moves only at idle,
+where sae_en is low. A replica that never trips left SAE below 0.3 mV and Q unchanged at
+slow and at fast, and the wordline closed at the step 3 edge. A cell 3 sigma
+weak in its access threshold (59 mV) still gave 214 mV of split at SAE at
+slow, 216 mV at sf_cold, at least 250 mV at the other corners and at slow,
+85 C, and 208 mV at slow with the replica 3 sigma of its mean fast, against
+75 mV. Standby leakage reads 1.713 nA a bit at fast, and the sixteen replica
+cells add about 16 nA (0.06 nA a bit) by the plan's device figures. The table
+below lists the faults that a case did show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - U1
+     - At fast, the project's VDDP droop stimulus (sixteen amplifiers, every
+       Q toggling) with the new Q stage, and the sense timer driving SAE from
+       a falling replica bitline, droops VDDP by 69.9 mV against 50 mV. The
+       present circuit reads 44.7 mV in the same deck, the Q stage alone
+       57.1 mV and the sharper SAE edge alone 50.7 mV.
+     - loses a row (VDDP droop)
+     - The VDDP decoupling grows with the burst. With 1.5 times the present
+       1,120 um2 of NMOS gate the droop read 50.5 mV, and with twice that
+       39.4 mV. A Q stage of half the width still read 57.5 mV and added
+       26 ps from SAE to Q, so it is no fix alone.
+     - power_switch_droop with the amplifier as built and the sense timer
+       driving SAE (project row vddp_droop at fast).
+   * - U2
+     - Typical, 100 MHz, alternating reads and writes. macro_power on commit
+       92da89d reads 328.7 uW, not the 315.9 uW that the design's budget
+       starts from, and that routed sequencer already has no clock tree on
+       CLK, so no saving is left there. Each read adds 0.54 to 0.55 pJ in the
+       sense timer and the sixteen new Q stages against the buf_4 and the
+       present amplifiers (26.9 to 27.5 uW at 50 million reads a second), and
+       0.086 pJ from VDD through the rail for the replica row (4.3 uW). With
+       the replica bitline's 1.5 uW the figure comes to about 361 uW against
+       350 uW, and the sense flop and NOR3 that go save only a few uW.
+     - loses a row (power)
+     - The SAE driver and the Q stage are sized for power first, because the
+       stretch row gates nothing while power is binding. An earlier SAE, paid
+       for by the split's spare (U5), can win back the time that a slower
+       edge loses. The budget starts from a macro_power run of the current
+       design.
+     - macro_power at typical with the built design (power).
+   * - U3
+     - With two rows a read (read row and replica row, each sixteen cells,
+       the drawn wiring and an 8 um driver), VWL droops 20.7 mV at typical
+       and 26.2 mV at fast against 10 mV (schematic generator). Holding
+       10 mV at typical takes about 620 um2 of NMOS gate under the plates
+       (600 um2 read 10.2 mV), and with it the loop's phase margin at fast
+       falls from 64.8 to 54.1 degrees over the eight codes.
+     - loses a row (generator phase margin)
+     - The Miller capacitor grows with the reservoir. With 1,008 um2 in place
+       of 672 um2 and 600 um2 of NMOS gate the margin read 61.4 degrees at
+       fast. Start-up and the trim steps must then be shown again at every
+       corner on the extraction.
+     - wlgen_loop, wlgen_startup and the droop bench with the replica row and
+       the 8 um drivers in wlgen_load (generator phase margin and start-up),
+       and the rail's droop in macro_rw.
+   * - U4
+     - The Q stage loads left with a 2.4 um PMOS and right with a 1.8 um and
+       0.6 um inverter. With ideal bitlines behind 1 kOhm and 20 fF, a 100 ps
+       SAE edge and no mismatch, the amplifier decides at -10 to -14 mV at
+       slow, -15 to -19 mV at sf_cold, -28 to -31 mV at typical, -30 to
+       -31 mV at fs_hot and -54 to -56 mV at fast (both prior states), where
+       the present amplifier decides within 1 mV. A row on the offset sigma
+       cannot see this.
+     - costs margin (hidden offset)
+     - Left and right carry the same devices in the same bias. Dummies that
+       mirror each side's Q stage load onto the other brought the threshold
+       to -6 to -8 mV at fast. The split row holds the nominal offset plus
+       six offset sigmas.
+     - The nominal offset of benches/blocks/sense_offset.sp with the macro's
+       SAE edge at every corner, beside the offset sigma row, and the split
+       row.
+   * - U5
+     - Slow, -40 C. The design's 2.84 ns rests on 0.938 ns from the step 1
+       edge to the wordline, measured before the drawn loads. column_read on
+       the drawn loads (the run of note 5.5 of doc/design_notes.rst) puts the
+       wordline 1.004 ns after that edge, and the INV and NAND2 with the 8 um
+       driver were 10 ps slower than buf_2 with the 5 um driver in the
+       prototype deck, not faster. With its 418 ps from wordline to SAE and
+       273 ps from SAE to Q, Q comes at 2.955 ns (2.897 ns at 85 C). The
+       drawn column's wiring slowed the StrongARM's decision by 34 ps against
+       the schematic column in the same deck, which puts Q near 2.99 ns
+       before column_read's looser reltol.
+     - costs margin (stretch row)
+     - SAE moves earlier on the split's spare. A cell 3 sigma weak still
+       gives 208 mV at slow with the replica fast, against 75 mV plus the
+       offset of U4, so a trip inverter with a higher threshold or a shorter
+       chain can fire about 0.1 ns sooner.
+     - column_read with the built design at slow, -40 and 85 C
+       (read_access_stretch), and the split row at every corner.
+
+Three risks were seen that no case showed as a failure. If the replica row
+lies at the edge of the array, its wiring is that of rows 0 and 15 (1.53 fF a
+column), and the replica then leads the heaviest row by 22.9 ps at slow and
+8.2 ps at fast, which cut the split at slow from 294 to 257 mV. A replica that
+trips just as the rows close at the step 3 edge leaves the replica bitline near
+the trip point for a step, so SAE may rise slowly instead of not at all. No
+case of this was run. The single read with the replica path took about 8 CPU
+seconds at slow, so 50 samples at five corners come to about 33 CPU-minutes,
+the top of the plan's estimate.
+
 2. Plan text that differs from the design
 =========================================
 
