@@ -7,12 +7,16 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + trim0 trim1 trim2 pd ibias
-+ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden vdd vddp vss
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden vdd vddp vss
 
 xperiphery a0 a1 a2 a3 trim0 trim1 trim2 pd ibias
-+ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ latch pre_n sae wden vdd vddp vss periphery
++ latch pre_n sae wden rwl rbl vdd vddp vss periphery
+
+* ---------------------------------------------------------------- replica column
+* At the far end of the rows, beside column 15
+xreplica rwl pre_n rbl vdd vss replica_column
 
 * ---------------------------------------------------------------- columns
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae wden latch d0 q0 vdd vddp vss column

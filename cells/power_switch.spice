@@ -19,12 +19,13 @@ xd2_n   gate  pd_b  vss  vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 xhead   vddp  gate  vdd  vdd  sg13_lv_pmos w=100u l=0.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
 
 * ---------------------------------------------------------------- decoupling
-* NMOS gate capacitance of about 14 pF carries the sense amplifier burst,
-* since the header alone would let VDDP fall by more than 100 mV; 8 pF let
-* it fall 63 mV at fast against the plan's 50 mV, and 12 pF 48 mV. L of
-* 2 um keeps the channel time constant near 15 ps. The decoupling
-* collapses with VDDP in standby, so its gate leakage costs nothing there.
-xdecap  vss   vddp  vss  vss  sg13_lv_nmos w=560u l=2.0u ng=56 as=108.8p ad=106.4p ps=601.8u pd=581.4u  ; 1120 um2, 12.8 fF/um2
+* NMOS gate capacitance of about 28 pF carries the burst of sixteen sense
+* amplifiers and their Q stages as the sense timer's sharp SAE fires them,
+* since the header alone would let VDDP fall by more than 100 mV. Half of
+* it let VDDP fall 70 mV at fast against the plan's 50 mV. L of 2 um keeps
+* the channel time constant near 15 ps. The decoupling collapses with VDDP
+* in standby, so its gate leakage costs nothing there.
+xdecap  vss   vddp  vss  vss  sg13_lv_nmos w=1120u l=2.0u ng=112 as=217.6p ad=212.8p ps=1203.6u pd=1162.8u  ; 2240 um2, 12.8 fF/um2
 
 * ---------------------------------------------------------------- wire loads
 cw_gate gate  vss 4f    ; 20 um x 0.2 fF/um along the header fingers

@@ -4,9 +4,9 @@
 * Junction areas use a 0.34 um contacted end, half of a 0.38 um strip where
 * two devices share a rail or output contact, and half of a 0.2 um strip for
 * the inner node of a stack.
-.subckt row_decoder a0 a1 a2 a3 latch wlen_n
+.subckt row_decoder a0 a1 a2 a3 latch wlen_n read_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vwl vddp vss
++ rwl vwl vddp vss
 
 * ---------------------------------------------------------------- latch enable
 xlb_p   latch_b latch   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; drives the four latch clocks
@@ -262,8 +262,22 @@ xr15_ip wlb15   row15   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.
 xr15_in wlb15   row15   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv15  wlb15   wl15    vwl     vss  wl_driver
 
+* ---------------------------------------------------------------- replica row
+* A copy of one row's path from the same WLEN_N line, so that the replica
+* row rises with the read row. Its predecode inputs are held active and its
+* third input is the read flag, so it stays closed in writes.
+xrr_p1  rr_s1   vss     vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.120p ps=1.58u pd=0.20u
+xrr_p2  rr_s2   read_n  rr_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.120p ps=0.20u pd=0.20u
+xrr_p3  rrow    wlen_n  rr_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
+xrr_n1  rrow    vss     vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xrr_n2  rrow    read_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xrr_n3  rrow    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xrr_ip  rwlb    rrow    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
+xrr_in  rwlb    rrow    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
+xdrvr   rwlb    rwl     vwl     vss  wl_driver
+
 * ---------------------------------------------------------------- wire loads
-* Lines along the decoder run 16 rows of 1.2 um plus 10 um of entry, at
+* Lines along the decoder run 17 rows of 1.2 um plus 10 um of entry, at
 * 0.2 fF/um. Wordline wire over the array is counted in each column.
 cw_wlen   wlen_n  vss 6f
 cw_latch  latch   vss 4f

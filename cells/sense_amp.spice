@@ -2,8 +2,8 @@
 * sense_amp.spice  StrongARM sense amplifier with SR latch
 * ------------------------------------------------------------------------
 * While SAE is low every inner node is reset to VDDP and the NAND latch holds
-* Q. Only NMOS gates touch the bitlines, because VDDP collapses in standby
-* while the bitlines stay at VDD.
+* Q through its keeper. Only NMOS gates touch the bitlines, because VDDP
+* collapses in standby while the bitlines stay at VDD.
 .subckt sense_amp bl blb sae q vddp vss
 
 * ---------------------------------------------------------------- StrongARM
@@ -38,7 +38,25 @@ xrp2   hold_n  hold    vddp    vddp sg13_lv_pmos w=0.30u l=0.13u as=0.06p ad=0.0
 xrn1   hold_n  hold    rst_mid vss  sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.10p ps=0.98u pd=1.28u
 xrn2   rst_mid right   vss     vss  sg13_lv_nmos w=0.30u l=0.13u as=0.10p ad=0.06p ps=1.28u pd=0.98u
 
-* ---------------------------------------------------------------- Q driver
-xqp    q       hold_n  vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ output wire and next stage
-xqn    q       hold_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* ---------------------------------------------------------------- Q stage
+* While SAE is high Q follows the StrongARM itself: left falling pulls Q up
+* through xqp, right falling pulls it down through its inverter and xqn. qd
+* is the mirror image, so that left and right carry the same devices in the
+* same bias; a Q stage on one side alone shifted the decision by 55 mV at
+* fast. In reset left and right sit at VDDP and every driver is off.
+xqp    q       left    vddp    vddp sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.38p ps=3.36u pd=4.38u  $ Q wire and next stage
+xdp    qd      right   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.38p ps=3.36u pd=4.38u
+xlip   left_b  left    vddp    vddp sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xlin   left_b  left    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrip   right_b right   vddp    vddp sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrin   right_b right   vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqn    q       right_b vss     vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn    qd      left_b  vss     vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- keepers
+* Long and narrow, so the Q stage overrides them before the latch turns
+xkqp   q       hold_n  vddp    vddp sg13_lv_pmos w=0.3u l=0.26u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkqn   q       hold_n  vss     vss  sg13_lv_nmos w=0.3u l=0.26u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkdp   qd      hold    vddp    vddp sg13_lv_pmos w=0.3u l=0.26u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkdn   qd      hold    vss     vss  sg13_lv_nmos w=0.3u l=0.26u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends sense_amp

@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------
+* sense_timer.spice  SAE from the replica bitline's fall
+* ------------------------------------------------------------------------
+* SAE rises once RBL has fallen through the trip inverter while SAE_EN is
+* high, and falls with SAE_EN. sae_n also closes the read row. At slow the
+* trip inverter swings only once RBL is near 0.45 V, with both devices near
+* threshold, so the chain behind it is kept short. Every wide device is
+* fingered, because the kit's model gives one 60 um finger a quarter of the
+* current of ten 6 um ones.
+.subckt sense_timer rbl sae_en sae sae_n vddp vss
+
+* ---------------------------------------------------------------- trip inverter
+xtp    trip   rbl    vddp   vddp sg13_lv_pmos w=3.0u l=0.13u ng=2 as=0.51p ad=0.57p ps=3.68u pd=6.76u  $ strong pull-up lifts the threshold
+xtn    trip   rbl    vss    vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- enable
+xep1   sae_n  trip   vddp   vddp sg13_lv_pmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
+xep2   sae_n  sae_en vddp   vddp sg13_lv_pmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
+xen1   sae_n  trip   mid    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.40p ad=0.76p ps=4.40u pd=8.76u  $ drives the SAE driver and the row gate
+xen2   mid    sae_en vss    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.40p ps=4.68u pd=4.40u
+
+* ---------------------------------------------------------------- SAE driver
+* Sixteen amplifiers and the line across the array, about 240 fF
+xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=32u l=0.13u ng=16 as=5.44p ad=5.44p ps=40.4u pd=40.4u
+xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=12u l=0.13u ng=6  as=2.04p ad=2.04p ps=16.1u pd=16.1u
+.ends sense_timer
