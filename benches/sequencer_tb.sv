@@ -17,12 +17,12 @@ module sequencer_tb;
     logic pd = 1'bx;
     logic cs = 1'b0;
     logic we = 1'b0;
-    logic latch, pre_n, wlen_n, sae, wden, ready;
+    logic latch, pre_n, wlen, sae_en, wden, ready;
 
     sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cs(cs), .we(we),
-        .latch(latch), .pre_n(pre_n), .wlen_n(wlen_n),
-        .sae(sae), .wden(wden), .ready(ready)
+        .latch(latch), .pre_n(pre_n), .wlen(wlen),
+        .sae_en(sae_en), .wden(wden), .ready(ready)
     );
 
     // ---------------------------------------------------------------- clock
@@ -40,8 +40,7 @@ module sequencer_tb;
     // ---------------------------------------------------------------- reference model
     // Written from the phase table and the pin rules. A step runs from one
     // rising edge to the next, and step 7 ends in idle unless a request is
-    // accepted at its closing edge. A read's SAE rises and its wordline
-    // closes at the falling edge in step 1.
+    // accepted at its closing edge.
     int step = IDLE;
     bit cycle_write;
     bit clock_low;
@@ -54,20 +53,14 @@ module sequencer_tb;
     endfunction
 
     function automatic logic [5:0] expected();
-        logic latch_e, pre_n_e, wlen_n_e, sae_e, wden_e;
+        logic latch_e, pre_n_e, wlen_e, sae_en_e, wden_e;
 
-        latch_e = !in_steps(0, 4);
-        pre_n_e = in_steps(0, 4);
-        if (cycle_write) begin
-            wlen_n_e = !in_steps(1, 2);
-            sae_e    = 1'b0;
-            wden_e   = in_steps(1, 3);
-        end else begin
-            wlen_n_e = !(step == 1 && !clock_low);
-            sae_e    = (step == 1 && clock_low) || in_steps(2, 3);
-            wden_e   = 1'b0;
-        end
-        return {latch_e, pre_n_e, wlen_n_e, sae_e, wden_e, model_ready};
+        latch_e  = !in_steps(0, 4);
+        pre_n_e  = in_steps(0, 4);
+        wlen_e   = in_steps(1, 2);
+        sae_en_e = !cycle_write && in_steps(0, 3);
+        wden_e   = cycle_write && in_steps(1, 3);
+        return {latch_e, pre_n_e, wlen_e, sae_en_e, wden_e, model_ready};
     endfunction
 
     // Request accounting
@@ -119,12 +112,12 @@ module sequencer_tb;
     // unknown and every other difference from the model as a failure.
     int failures, unknown_outputs;
     bit reset_applied;
-    string output_names [6] = '{"LATCH", "PRE_N", "WLEN_N", "SAE", "WDEN", "READY"};
+    string output_names [6] = '{"LATCH", "PRE_N", "WLEN", "SAE_EN", "WDEN", "READY"};
 
     function automatic string where();
         string kind, half;
 
-        if (step == IDLE && model_reset) return "in reset";
+        if (step == IDLE && model_reset) return pd === 1'b1 ? "in power-down" : "in reset";
         if (step == IDLE) return "idle";
         kind = "read";
         if (cycle_write) kind = "write";
@@ -137,7 +130,7 @@ module sequencer_tb;
         logic [5:0] seen, model;
 
         if (!reset_applied) return;
-        seen  = {latch, pre_n, wlen_n, sae, wden, ready};
+        seen  = {latch, pre_n, wlen, sae_en, wden, ready};
         model = expected();
         for (int bit_index = 5; bit_index >= 0; bit_index--) begin
             if ($isunknown(seen[bit_index])) begin
@@ -221,6 +214,16 @@ module sequencer_tb;
         set_pins(1'b1, 1'b0);
     endtask
 
+    // Standby between cycles with RST_N high throughout. PD alone must stop
+    // the counter and clear READY, so requests while it is high are ignored,
+    // and so are those of the wake-up count after it falls.
+    task automatic standby_without_reset(input int high_periods);
+        set_pins(1'b1, 1'b1);
+        for (int period = 0; period < high_periods; period++)
+            clock_with(period % 2 == 0, we);
+        set_pins(1'b1, 1'b0);
+    endtask
+
     // Periods until READY, with a write requested at each edge number given
     function automatic logic [WAKE_CYCLES:1] at_edges(input int first = 0, second = 0, third = 0,
                                                       fourth = 0, fifth = 0, sixth = 0);
@@ -250,7 +253,11 @@ module sequencer_tb;
 
         for (int index = 0; index < periods; index++) begin
             if (step == IDLE && !cs && model_ready && roll(1000) < 3) begin
-                reset_between_cycles(roll(2), 1 + roll(4));
+                case (roll(3))
+                    0:       reset_between_cycles(1'b0, 1 + roll(4));
+                    1:       reset_between_cycles(1'b1, 1 + roll(4));
+                    default: standby_without_reset(1 + roll(4));
+                endcase
                 continue;
             end
 
@@ -325,6 +332,18 @@ module sequencer_tb;
         idle_for(1);
         reset_between_cycles(1'b1, 8);
         wake_up_with_requests(at_edges());
+        access(1'b0);
+
+        // PD alone, raised in the last step of a cycle and between cycles
+        access(1'b1);
+        standby_without_reset(5);
+        wake_up_with_requests(at_edges(1, 2, 300, WAKE_CYCLES));
+        idle_for(1);
+        access(1'b0);
+        idle_for(2);
+        standby_without_reset(1);
+        wake_up_with_requests(at_edges(511));
+        access(1'b1);
         access(1'b0);
 
         random_mix(RANDOM_PERIODS);

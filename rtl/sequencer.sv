@@ -15,27 +15,15 @@ module clock_and (
     assign X = A & B;
 endmodule
 
-// ---------------------------------------------------------------- clock NOR
-// Retyped to the kit's sg13g2_nor3_1, so that the sense clock is one gate
-// on the clock pin and two counter outputs, with nothing between.
-module clock_nor3 (
-    input  logic A,
-    input  logic B,
-    input  logic C,
-    output logic Y
-);
-    assign Y = ~(A | B | C);
-endmodule
-
-// ---------------------------------------------------------------- phase NAND
-// Retyped to the kit's sg13g2_nand2_1, so that the counter bit that opens
-// the wordline passes one gate only.
-module phase_nand (
+// ---------------------------------------------------------------- phase NOR
+// Retyped to the kit's sg13g2_nor2_2, so that the counter bits that open
+// and close the wordline pass one gate only.
+module phase_nor (
     input  logic A,
     input  logic B,
     output logic Y
 );
-    assign Y = ~(A & B);
+    assign Y = ~(A | B);
 endmodule
 
 // ---------------------------------------------------------------- step flop
@@ -66,8 +54,8 @@ module sequencer #(
     input  logic we,
     output logic latch,
     output logic pre_n,
-    output logic wlen_n,
-    output logic sae,
+    output logic wlen,
+    output logic sae_en,
     output logic wden,
     output logic ready
 );
@@ -97,7 +85,7 @@ module sequencer #(
     logic       wake_match;
     logic       idle, launch, running;
     logic       wake_clk;
-    logic       step2_n, sense_clk, sense, wordline_allowed;
+    logic       step2_n;
 
     assign reset_n = rst_n & ~pd;
 
@@ -151,29 +139,23 @@ module sequencer #(
             if (wake_match) ready <= 1'b1;
         end
 
-    // Sense enable
-    // The sense clock is high only in the low half of step 1, so the flop
-    // clocks once a cycle, at the falling clock edge 0.625 ns into step 1,
-    // and SAE fires half a step earlier than a rising edge allows. The
-    // counter bits move only while the clock is high, so the gate cannot
-    // glitch. The flop captures only in reads and is cleared from step 4 on.
-    clock_nor3 sense_gate (.A(clk), .B(step2_n), .C(step[1]), .Y(sense_clk));
-
-    always_ff @(posedge sense_clk or negedge step[3])
-        if (!step[3]) sense <= 1'b0;
-        else          sense <= ~write;
-
     // Phase decode
-    // Each phase is one gate on two counter bits, of which only one moves per
-    // step, so no phase can glitch. The write flag only changes while s2 is
-    // low, where every term that uses it is already low. The wordline opens
-    // as s2 rises through a single NAND, whose other input is settled a step
-    // before. A read closes it as the sense flop sets, inside step 1.
-    assign wordline_allowed = write ? ~step[0] : ~(step[1] | sense);
-    phase_nand wordline_gate (.A(step[2]), .B(wordline_allowed), .Y(wlen_n));
-
+    // Each phase is one gate on counter bits of which only one moves per
+    // step, so no phase can glitch. The write flag changes only at idle,
+    // where s3 is low and every term that uses it is already low.
     assign pre_n  = step[3] | step[2];
     assign latch  = ~(step[3] | step[2]);
-    assign sae    = sense;
     assign wden   = step[3] & step[2] & write;
+
+    // Wordline enable
+    // WLEN opens as s2 rises and closes as s0 rises, in reads and writes
+    // alike, and a read's row closes earlier in the periphery as SAE rises.
+    // step2_n takes the kit NOR's B input, whose PMOS sits next to the
+    // output, so the opening edge finds the other PMOS already on.
+    phase_nor wordline_gate (.A(step[0]), .B(step2_n), .Y(wlen));
+
+    // Sense enable window
+    // Open from the launching edge to the step 4 edge of a read. SAE falls
+    // with it and resets the sense amplifiers, whose latches hold Q.
+    assign sae_en = step[3] & ~write;
 endmodule

@@ -12,14 +12,14 @@ module sequencer_cosim #(
     output logic [5:0] pins_out
 );
     logic clk, rst_n, pd, cs, we;
-    logic latch, pre_n, wlen_n, sae, wden, ready;
+    logic latch, pre_n, wlen, sae_en, wden, ready;
 
     assign {clk, rst_n, pd, cs, we} = pins_in;
-    assign pins_out = {latch, pre_n, wlen_n, sae, wden, ready};
+    assign pins_out = {latch, pre_n, wlen, sae_en, wden, ready};
 
     sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) core (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cs(cs), .we(we),
-        .latch(latch), .pre_n(pre_n), .wlen_n(wlen_n),
-        .sae(sae), .wden(wden), .ready(ready)
+        .latch(latch), .pre_n(pre_n), .wlen(wlen),
+        .sae_en(sae_en), .wden(wden), .ready(ready)
     );
 endmodule
