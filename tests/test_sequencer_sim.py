@@ -55,7 +55,7 @@ def test_summary_repeated_line():
 
 # ---------------------------------------------------------------- known runs
 def test_product_rtl_passes(tmp_path):
-    assert bench.run(tmp_path) == {"failures": 0, "cycles_checked": 936, "unknown_outputs": 0}
+    assert bench.run(tmp_path) == {"failures": 0, "cycles_checked": 940, "unknown_outputs": 0}
 
 
 def test_planted_fault_fails_every_write(tmp_path):
@@ -66,11 +66,21 @@ def test_planted_fault_fails_every_write(tmp_path):
     subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True)
     assert patched.read_text() != RTL.read_text()
     figures = bench.run(tmp_path / "run", [patched, TESTBENCH])
-    assert figures == {"failures": 1332, "cycles_checked": 936, "unknown_outputs": 0}
+    assert figures == {"failures": 1338, "cycles_checked": 940, "unknown_outputs": 0}
 
 
-def test_sense_on_rising_edge_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, "clock_nor3 sense_gate (.A(clk)", "clock_nor3 sense_gate (.A(~clk)")
+def test_sense_window_in_writes_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, "assign sae_en = step[3] & ~write;", "assign sae_en = step[3];")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_wordline_closing_a_step_early_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(step[0]), .B(step2_n)", ".A(step[1]), .B(step2_n)")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_power_down_outside_reset_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, "assign reset_n = rst_n & ~pd;", "assign reset_n = rst_n;")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
