@@ -146,8 +146,8 @@ xmacro a0 a1 a2 a3
 + {pins_d}
 + {pins_q}
 + trim0 trim1 trim2 pd ibias
-+ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden vdd vddp 0 bomreadguard_core
-xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden ready vddp 0 {sequencer}
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden vdd vddp 0 bomreadguard_core
+xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden ready vddp 0 {sequencer}
 xbias ibias_src bias_source
 vbias ibias_src ibias 0
 xtrim trim0 trim1 trim2 trim_pins
@@ -351,10 +351,11 @@ rsupply vdd_src vdd 0.5
 
 * ---------------------------------------------------------------- macro slice
 xperiphery a0 a1 a2 a3 trim0 trim1 trim2 pd ibias
-+ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden
 + {wordlines}
-+ latch pre_n sae wden vdd vddp 0 periphery
-xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden ready vddp 0 sequencer_fastwake
++ latch pre_n sae wden rwl rbl vdd vddp 0 periphery
+xreplica rwl pre_n rbl vdd 0 replica_column
+xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden ready vddp 0 sequencer_fastwake
 xcritical {wordlines} pre_n sae wden latch d15 q15 vdd vddp 0 column
 cq15 q15 0 10f
 """
@@ -393,7 +394,8 @@ xtrim trim0 trim1 trim2 trim_pins
         keep.append(line)
     text += "".join(keep)
     rail = "v(xperiphery.vwl)"
-    probes = ["v(clk)", "v(q15)", "v(sae)", "v(xcritical.bl)", "v(xcritical.blb)", rail] + [f"v(wl{row})" for row in range(WORDS)]
+    probes = (["v(clk)", "v(q15)", "v(sae)", "v(rbl)", "v(rwl)", "v(xcritical.bl)", "v(xcritical.blb)", rail]
+              + [f"v(wl{row})" for row in range(WORDS)])
     reads = [index for index, (write, _, _) in enumerate(cycles) if not write]
     first, last = grid(launch_time(reads[0])), grid(launch_time(reads[-1]) + STEPS * PERIOD) - 1
 
@@ -448,9 +450,12 @@ echo "t_access_fall_ns = $&fall_ns"
 * bitline split and wordline-to-SAE time, idle rail against the sag
 let wordline = v(wl{word}) - 0.5 * {rail}
 {sense_lines(idle_read, "idle")}{sense_lines(rise_read, "rise")}let path_wl = (opened - clock_rise) * {TSTEP}
-let path_fall = ({crossing("v(clk)", *window(rise_read, 1.5, 2.2), False)} - clock_rise) * {TSTEP}
+let path_trip = ({crossing("v(rbl)", *window(rise_read, 1.5, 4.0), False)} - clock_rise) * {TSTEP}
 let path_sae = (sense - clock_rise) * {TSTEP}
-echo "path from the launching edge: wordline 50% at $&path_wl ns, CLK falls in step 1 at $&path_fall ns, SAE 50% at $&path_sae ns, Q 50% at $&rise_ns ns"
+let replica = v(rwl) - 0.5 * {rail}
+let replica_opened = {window(rise_read, 1.25, 0)[0]} + mean(replica[{window(rise_read, 1.25, 0)[0]},$&sense] lt 0) * (sense - {window(rise_read, 1.25, 0)[0]} + 1)
+let path_replica = (replica_opened - clock_rise) * {TSTEP}
+echo "path from the launching edge: wordline 50% at $&path_wl ns, replica row 50% at $&path_replica ns, replica bitline 50% at $&path_trip ns, SAE 50% at $&path_sae ns, Q 50% at $&rise_ns ns"
 {sense_lines(fall_read, "fall")}
 let gap = gap_rise + (gap_fall - gap_rise) * (gap_fall lt gap_rise)
 let split = split_rise + (split_fall - split_rise) * (split_fall lt split_rise)
@@ -543,8 +548,8 @@ xmacro a0 a1 a2 a3
 + {pins_d}
 + {pins_q}
 + trim0 trim1 trim2 pd ibias
-+ seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden vdd vddp 0 bomreadguard_core
-xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen_n seq_sae seq_wden ready vddp 0 sequencer_rtl
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden vdd vddp 0 bomreadguard_core
+xsequencer clk rst_n pd cs we seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden ready vddp 0 sequencer_rtl
 xbias ibias_src bias_source
 vbias ibias_src ibias 0
 xtrim trim0 trim1 trim2 trim_pins

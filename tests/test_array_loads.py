@@ -45,8 +45,10 @@ def test_read_row_is_among_the_heaviest_interior_rows():
 
 def test_single_read_bench_reads_the_same_row():
     text = (ROOT / "benches/lib/single_read.spice").read_text()
-    driven = re.findall(r"^xdrv(\d+)\s+wlb\d+\s", text, re.M)
-    assert driven == [str(gen_macro.READ_ROW)]
+    pins = dict(re.findall(r"^va(\d)\s+a\d_src\s+0\s+(\S+)\s*$", text, re.M))
+    assert sorted(pins) == ["0", "1", "2", "3"]
+    assert sum((pins[str(bit)] == "{vdd}") << bit for bit in range(4)) == gen_macro.READ_ROW
+    assert all(pins[str(bit)] in ("0", "{vdd}") for bit in range(4))
 
 
 # ---------------------------------------------------------------- comparison

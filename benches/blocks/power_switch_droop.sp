@@ -19,14 +19,18 @@ xsw  pd vdd vddp 0 power_switch
 rdom vddp 0 7.06k
 
 * ---------------------------------------------------------------- sense enable
-* SAE is high for two steps through the kit buffer that drives it in the
-* core, with the phase line across the array and each drawn column's part of
-* it (benches/lib/array_loads.spice). The first read at 1 ns only sets the
+* SAE comes from the sense timer as in the core: the replica bitline falls
+* through its trip inverter in about 0.2 ns while SAE_EN is high, and SAE
+* drives the phase line across the array and each drawn column's part of it
+* (benches/lib/array_loads.spice). The first read at 1 ns only sets the
 * output latches, which start unresolved. The bitline split then reverses,
 * so every Q toggles in the measured read one macro cycle later, at 11 ns.
-vsae sae_src 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 11n 0 11.05n {vdd} 13.5n {vdd} 13.55n 0)
-rsae sae_src sae_in 100
-xbuf_sae sae sae_in vddp 0 sg13g2_buf_4
+vrbl rbl_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 3.6n 0 3.8n {vdd} 11n {vdd} 11.2n 0 13.6n 0 13.8n {vdd})
+rrbl rbl_src rbl 100
+crbl rbl 0 16f
+vsen sen_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 3.5n {vdd} 3.55n 0 10.5n 0 10.55n {vdd} 13.5n {vdd} 13.55n 0)
+xsen sae_en sen_src vddp 0 sg13g2_buf_1
+xtimer rbl sae_en sae sae_n vddp 0 sense_timer
 cw_sae sae 0 {c_phase_route + 16 * c_sae_column}
 
 * ---------------------------------------------------------------- sense amplifiers

@@ -3,6 +3,8 @@ sense_offset  input offset of the sense amplifier
 * sense_offset.sp  decision threshold by bisection, both prior states
 * ------------------------------------------------------------------------
 
+.include benches/lib/array_loads.spice
+
 * ---------------------------------------------------------------- supplies
 vsupply   vdd      0 {vdd}
 vsupply_p vddp_src 0 {vdd}
@@ -28,8 +30,18 @@ ccbl    inject_p bl  10f
 ccblb   inject_n blb 10f
 
 * ---------------------------------------------------------------- sense enable
-vsae    sae_src 0 PULSE(0 {vdd} 0.4n 50p 50p 0.55n 1.7n)
-rsae    sae_src sae 500
+* SAE has the macro's edge: the sense timer fires on a replica bitline that
+* falls in 0.2 ns and drives the line across the array, each drawn column's
+* part of it and the SAE gates of fifteen more amplifiers.
+vrbl    rbl_src 0 PULSE({vdd} 0 0.3n 0.2n 50p 0.7n 1.7n)
+rrbl    rbl_src rbl 100
+crbl    rbl 0 16f
+vsen    sen_src 0 PULSE(0 {vdd} 0.1n 50p 50p 0.85n 1.7n)
+xsen    sae_en sen_src vddp 0 sg13g2_buf_1
+xtimer  rbl sae_en sae sae_n vddp 0 sense_timer
+cw_sae  sae 0 {c_phase_route + 16 * c_sae_column}
+xtail   0    sae 0    0    sg13_lv_nmos w=30u l=0.13u ng=15
+xreset  vddp sae vddp vddp sg13_lv_pmos w=90u l=0.13u ng=45
 
 * ---------------------------------------------------------------- amplifier
 xsense  bl blb sae q vddp 0 sense_amp
@@ -87,7 +99,9 @@ let after_zero = $after_zero
 let offset_mv = 500*(after_one + after_zero)
 let hysteresis_mv = 1000*(after_one - after_zero)
 echo "thresholds $&after_one V after Q = 1, $&after_zero V after Q = 0"
+let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 rusage time
 .endc

@@ -1,18 +1,18 @@
 * ------------------------------------------------------------------------
 * single_read.spice  stimulus and loads of one read of row 14
 * ------------------------------------------------------------------------
-* The phase edges come from sources through the kit cells that drive them in
-* the macro. SAE is launched sense_delay after the row, which places SAE's
-* 50% point 0.26 ns after the wordline's at slow. column_read must show at
-* least 0.05 ns more, the range of the CLK high time.
-.param sense_delay = -0.05n
+* The periphery as built (generator, header, row decoder with its replica
+* row, sense timer and phase buffers) reads row 14, an interior row with
+* the most wiring, beside the replica column. The sequencer's outputs come
+* from sources through kit buf_1 cells, and the other fifteen columns are
+* the cell on the open row, the bitlines and the SAE gates that each one
+* hangs on the lines.
 
 * ---------------------------------------------------------------- other columns
-* One of the 15 other columns as the open row and SAE see it: its cell on
-* the row with its precharged bitlines and the SAE gates of its amplifier,
-* with the drawn column's wiring (benches/lib/array_loads.spice). The access
-* devices of the 15 closed cells load each bitline as one device of 15
-* fingers with their drain junctions.
+* One of the 15 other columns as the open row and SAE see it, with the drawn
+* column's wiring (benches/lib/array_loads.spice). The access devices of the
+* 15 closed cells load each bitline as one device of 15 fingers with their
+* drain junctions.
 .subckt column_edge wl pre_n sae vdd vddp vss
 xcell      bl blb wl vdd vss bitcell
 xprecharge bl blb pre_n vdd precharge
@@ -35,54 +35,42 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
 vpd     pd_src  0 0
 rpd     pd_src  pd 100
-xswitch pd vdd vddp 0 power_switch
 .csparam half = {vdd/2}
 
-* ---------------------------------------------------------------- wordline rail
+* ---------------------------------------------------------------- bias and trim
 xbias ibias_src bias_source
 vbias ibias_src ibias 0
 xtrim trim0 trim1 trim2 trim_pins
-xgen  ibias trim0 trim1 trim2 pd vwl vdd 0 wl_generator
 
-* ---------------------------------------------------------------- wordlines
-* Row 14, an interior row with the most wiring, opens through the decoder's
-* last VDDP inverter and its driver. The other rows are held closed by their
-* own drivers.
-vrow    row_src 0 pwl(0 0 1.5n 0 1.55n {vdd})
-rrow    row_src row14 200
-xrow_p  wlb14 row14 vddp vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xrow_n  wlb14 row14 0    0    sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xdrv14  wlb14 wl14 vwl 0 wl_driver
-xhold0   vddp  wl0   vwl 0 wl_driver
-xhold1   vddp  wl1   vwl 0 wl_driver
-xhold2   vddp  wl2   vwl 0 wl_driver
-xhold3   vddp  wl3   vwl 0 wl_driver
-xhold4   vddp  wl4   vwl 0 wl_driver
-xhold5   vddp  wl5   vwl 0 wl_driver
-xhold6   vddp  wl6   vwl 0 wl_driver
-xhold7   vddp  wl7   vwl 0 wl_driver
-xhold8   vddp  wl8   vwl 0 wl_driver
-xhold9   vddp  wl9   vwl 0 wl_driver
-xhold10  vddp  wl10  vwl 0 wl_driver
-xhold11  vddp  wl11  vwl 0 wl_driver
-xhold12  vddp  wl12  vwl 0 wl_driver
-xhold13  vddp  wl13  vwl 0 wl_driver
-xhold15  vddp  wl15  vwl 0 wl_driver
-
-* ---------------------------------------------------------------- phase lines
-* Each phase leaves the sequencer through a buf_1 and reaches the columns
-* through its periphery buffer, as in the macro.
-vpre    pre_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
-xpre1   pre_seq pre_src vddp 0 sg13g2_buf_1
-xpre4   pre_n   pre_seq vddp 0 sg13g2_buf_4
-cw_pre  pre_n   0 {c_phase_route}
-vsae    sae_src 0 pwl(0 0 {1.5n + sense_delay} 0 {1.55n + sense_delay} {vdd})
-xsae1   sae_seq sae_src vddp 0 sg13g2_buf_1
-xsae4   sae     sae_seq vddp 0 sg13g2_buf_4
-cw_sae  sae     0 {c_phase_route}
-rwden   wden 0 1k
-rlatch  latch 0 1k
+* ---------------------------------------------------------------- sequencer outputs
+* LATCH closes on word 14 at 0.4 ns, precharge lets go and SAE_EN rises at
+* 0.5 ns, and WLEN opens the rows at 1.5 ns. SAE_EN falls at 4 ns, after the
+* read.
+vlatch  latch_src 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)
+vpre    pre_src   0 pwl(0 0 0.5n 0 0.55n {vdd})
+vsen    sen_src   0 pwl(0 0 0.5n 0 0.55n {vdd} 4n {vdd} 4.05n 0)
+vwlen   wlen_src  0 pwl(0 0 1.5n 0 1.55n {vdd})
+xseq_latch seq_latch latch_src vddp 0 sg13g2_buf_1
+xseq_pre   seq_pre_n pre_src   vddp 0 sg13g2_buf_1
+xseq_sen   seq_sae_en sen_src  vddp 0 sg13g2_buf_1
+xseq_wlen  seq_wlen  wlen_src  vddp 0 sg13g2_buf_1
+xseq_wden  seq_wden  0         vddp 0 sg13g2_buf_1
+va0 a0_src 0 0
+va1 a1_src 0 {vdd}
+va2 a2_src 0 {vdd}
+va3 a3_src 0 {vdd}
+ra0 a0_src a0 100
+ra1 a1_src a1 100
+ra2 a2_src a2 100
+ra3 a3_src a3 100
 rdata   d 0 1k
+
+* ---------------------------------------------------------------- periphery and replica
+xperiphery a0 a1 a2 a3 trim0 trim1 trim2 pd ibias
++ seq_latch seq_pre_n seq_wlen seq_sae_en seq_wden
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ latch pre_n sae wden rwl rbl vdd vddp 0 periphery
+xreplica rwl pre_n rbl vdd 0 replica_column
 
 * ---------------------------------------------------------------- other columns on the row
 xedge0  wl14 pre_n sae vdd vddp 0 column_edge
@@ -100,3 +88,21 @@ xedge11 wl14 pre_n sae vdd vddp 0 column_edge
 xedge12 wl14 pre_n sae vdd vddp 0 column_edge
 xedge13 wl14 pre_n sae vdd vddp 0 column_edge
 xedge14 wl14 pre_n sae vdd vddp 0 column_edge
+
+* ---------------------------------------------------------------- closed rows
+* the other fifteen columns' access gates and wiring
+cw_wl0  wl0  0 {15 * (c_wl_edge + c_wl_gates)}
+cw_wl1  wl1  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl2  wl2  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl3  wl3  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl4  wl4  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl5  wl5  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl6  wl6  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl7  wl7  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl8  wl8  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl9  wl9  0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl10 wl10 0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl11 wl11 0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl12 wl12 0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl13 wl13 0 {15 * (c_wl_inner + c_wl_gates)}
+cw_wl15 wl15 0 {15 * (c_wl_edge + c_wl_gates)}
