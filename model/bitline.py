@@ -17,9 +17,15 @@ and discharges the bitline capacitance while BLB stays at VDD:
 
     C_BL dV_BL/dt = -I_A,    dV(t_SAE) = VDD - V_BL(t_SAE)
 
-The wordline follows the waveform of its driver, and the device constants,
-the rail and the edges come from block simulations at the same corner
-(scripts/model_bitline.py).
+SAE is timed by a replica bitline that k cells of the same kind discharge
+from the replica row, which rises with the read row:
+
+    C_RBL dV_RBL/dt = -k I_A(V_RBL),    t_SAE = T_chain[V_RBL(t)]
+
+where T_chain is the sense timer's response to that waveform. The wordline
+follows the waveform of its driver, and the device constants, the rail,
+the capacitances and the timer's response come from block simulations at
+the same corner (scripts/model_bitline.py).
 """
 
 import math
@@ -161,6 +167,16 @@ def bitline_differential(cell, c_bitline, times, volts, t_sense, vdd, step=STEP_
     for _, split in discharge(cell, c_bitline, times, volts, vdd, t_sense, step=step):
         pass
     return split
+
+
+def replica_bitline(cell, cells, c_replica, times, volts, vdd, t_end, step=STEP_S):
+    """Time and V_RBL after every step up to t_end: cells in parallel on C_RBL,
+    which is one cell on C_RBL / cells."""
+    if isinstance(cells, bool) or not isinstance(cells, int) or cells < 1:
+        raise ModelError(f"replica cells: expected a whole number of at least 1, got {cells!r}")
+    _positive(c_replica, "replica bitline capacitance")
+    return [(t, vdd - split) for t, split in discharge(cell, c_replica / cells, times, volts, vdd, t_end,
+                                                       step=step)]
 
 
 # ------------------------------------------------------------------------

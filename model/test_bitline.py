@@ -67,6 +67,26 @@ def test_split_is_positive_and_doubles_when_capacitance_halves():
     assert small / large == pytest.approx(2.0, rel=2e-3)
 
 
+def test_replica_bitline_falls_k_times_as_fast():
+    # sixteen cells of 12.5 uA for 0.05 ns into 20 fF is 500 mV
+    cell = bitline.Cell(PLAIN, STIFF)
+    times, volts = step_wordline(0.9)
+    rows = bitline.replica_bitline(cell, 16, 20e-15, times, volts, 1.2, 0.05e-9)
+    assert rows[-1][0] == pytest.approx(0.05e-9)
+    assert rows[-1][1] == pytest.approx(0.7, abs=3e-3)
+    one = bitline.replica_bitline(cell, 1, 20e-15, times, volts, 1.2, 0.05e-9)
+    eight = bitline.replica_bitline(cell, 8, 20e-15, times, volts, 1.2, 0.05e-9)
+    assert (1.2 - eight[-1][1]) / (1.2 - one[-1][1]) == pytest.approx(8.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("cells", [0, -2, 1.5, True])
+def test_replica_bitline_needs_whole_cells(cells):
+    cell = bitline.Cell(PLAIN, STIFF)
+    times, volts = step_wordline(0.9)
+    with pytest.raises(bitline.ModelError, match="replica cells"):
+        bitline.replica_bitline(cell, cells, 20e-15, times, volts, 1.2, 0.05e-9)
+
+
 def test_ramped_wordline_gives_less_than_step():
     cell = bitline.Cell(PLAIN, STIFF)
     step = bitline.bitline_differential(cell, 10e-15, *step_wordline(0.9), 0.2e-9, 1.2)

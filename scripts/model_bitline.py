@@ -5,10 +5,12 @@
 """Command bench of the bitline model at one corner.
 
 Block simulations give the model its parameters: the rail and the read
-devices (benches/model/bitline_devices.sp), the wordline waveform and the
-SAE time (benches/model/bitline_timing.sp), and the bitline capacitance as
-the extracted column's wire capacitors on BL plus an AC run of its devices.
-One read of the extracted column (benches/column_split.sp) is the reference.
+devices (benches/model/bitline_devices.sp), the wordline waveform
+(benches/model/bitline_timing.sp), the bitline and replica bitline
+capacitances as the extracted columns' wire capacitors plus an AC run of
+their devices, and the sense timer's response to the replica bitline that
+the model predicts (benches/model/bitline_chain.sp). One self-timed read of
+the extracted column (benches/column_split.sp) is the reference.
 """
 
 import re
@@ -24,9 +26,17 @@ import static_read  # noqa: E402
 
 DEVICES = ROOT / "benches" / "model" / "bitline_devices.sp"
 TIMING = ROOT / "benches" / "model" / "bitline_timing.sp"
+CHAIN = ROOT / "benches" / "model" / "bitline_chain.sp"
 REFERENCE = ROOT / "benches" / "column_split.sp"
+REPLICA_SCHEMATIC = ROOT / "cells" / "replica_column.spice"
 COLUMN = "column"
 NET = "bl"
+REPLICA = "replica_column"
+REPLICA_NET = "rbl"
+
+# Bias of the replica column's pins while RBL discharges: replica row and
+# precharge off.
+REPLICA_BIAS = {"rwl": "0", "pre_n": "{vdd}", "vdd": "{vdd}", "vss": "0"}
 AC_HZ = 1e6
 
 # Bias of the column's pins while BL discharges: precharge off, SAE low
@@ -114,6 +124,62 @@ def load_deck(netlist, vdd_states):
     return "\n".join(deck)
 
 
+def replica_load_deck(netlist):
+    """AC deck of the replica column's devices and the trip inverter's gate on RBL, wire dropped."""
+    lines = bitline.subcircuit(netlist, REPLICA)
+    ports = lines[0].split()[2:]
+    if REPLICA_NET not in ports:
+        raise BenchError(f"{REPLICA} has no port {REPLICA_NET}")
+    body = [line for line in lines[1:-1] if not line.lower().startswith("c")]
+    deck = [f".subckt replica_probe {' '.join(ports)}", *body, ".ends replica_probe", ""]
+    nets = []
+    for port in ports:
+        if port == REPLICA_NET:
+            nets.append(REPLICA_NET)
+        elif port not in REPLICA_BIAS:
+            raise BenchError(f"replica column port {port} has no bias for the load run")
+        else:
+            nets.append(f"pin_{port}")
+            deck.append(f"v_{port} pin_{port} 0 {REPLICA_BIAS[port]}")
+    deck += [f"xprobe {' '.join(nets)} replica_probe",
+             "vsupply_p vddp 0 {vdd}",
+             f"xtimer {REPLICA_NET} 0 sae sae_n vddp 0 sense_timer",
+             f"vrbl {REPLICA_NET} 0 dc {{vdd}} ac 1",
+             "", ".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+             f"let c_devices = -imag(i(vrbl)) / (2 * pi * {AC_HZ:g})",
+             'echo "c_devices_f = $&c_devices"', ".endc", ".end"]
+    return "\n".join(deck)
+
+
+def replica_load(workdir, name, header, netlist_path, netlist):
+    """Wire capacitance of RBL from the extracted replica column, and that plus its devices' from an AC run."""
+    c_wire = bitline.wire_capacitance(netlist, REPLICA, REPLICA_NET)
+    log = run(workdir, name, "replica_load  capacitance of the replica bitline's devices", header, netlist_path,
+              replica_load_deck(netlist))
+    return c_wire, c_wire + figures(log, ("c_devices_f",), name)["c_devices_f"]
+
+
+def replica_cells(text):
+    """Cells of the replica column's schematic whose wordline is the replica row."""
+    lines = bitline.subcircuit(text, REPLICA)
+    count = 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == "replica_cell":
+            if len(words) != 7:
+                raise BenchError(f"replica cell with {len(words) - 2} connections: {line!r}")
+            count += words[3] == "rwl"
+    if not count:
+        raise BenchError("no replica cell sits on the replica row")
+    return count
+
+
+def replica_source(rows):
+    """PWL source that puts the model's replica bitline on the sense timer."""
+    points = " ".join(f"{t:.5g} {v:.5g}" for t, v in rows)
+    return f"vrbl {REPLICA_NET} 0 pwl({points})\n"
+
+
 # ------------------------------------------------------------------------
 # Model parameters
 # ------------------------------------------------------------------------
@@ -175,15 +241,25 @@ def main():
         # bitline capacitance
         c_wire, c_bitline = bitline_load(workdir, "load", header, netlist_path, netlist)
 
-        # wordline and SAE
+        # wordline
         title, body = split_deck(TIMING)
         log = run(workdir, "timing", title, header, netlist_path, wire_loads(netlist) + body)
-        edges = figures(log, ("t_wordline_s", "t_sense_s"), "timing")
+        t_wordline = figures(log, ("t_wordline_s",), "timing")["t_wordline_s"]
         times, volts = read_waveform(workdir / "wordline.txt")
-        start = max(index for index, t in enumerate(times) if t <= edges["t_wordline_s"] - LEAD_S)
+        start = max(index for index, t in enumerate(times) if t <= t_wordline - LEAD_S)
         times, volts = times[start:], volts[start:]
 
-        model_mv = 1000.0 * bitline.bitline_differential(cell, c_bitline, times, volts, edges["t_sense_s"], vdd)
+        # replica bitline, sense timer, split at SAE
+        c_replica_wire, c_replica = replica_load(workdir, "replica_load", header, netlist_path, netlist)
+        cells = replica_cells(REPLICA_SCHEMATIC.read_text())
+        rows = bitline.replica_bitline(cell, cells, c_replica, times, volts, vdd, times[-1], step=2e-12)
+        title, body = split_deck(CHAIN)
+        log = run(workdir, "chain", title, header, netlist_path, replica_source(rows) + body)
+        t_sense = figures(log, ("t_sense_s",), "chain")["t_sense_s"]
+        if not times[0] < t_sense < times[-1]:
+            raise BenchError(f"the sense timer fired at {t_sense:.4g} s, outside the wordline waveform")
+
+        model_mv = 1000.0 * bitline.bitline_differential(cell, c_bitline, times, volts, t_sense, vdd)
 
         # reference read of the extracted column
         title, body = split_deck(REFERENCE)
@@ -201,7 +277,11 @@ def main():
     print(f"read_current_ua = {bitline.read_current(cell, point['rail_v'], vdd, vdd) * 1e6:.3f}")
     print(f"c_bitline_ff = {c_bitline * 1e15:.3f}")
     print(f"c_wire_ff = {c_wire * 1e15:.3f}")
-    print(f"t_wordline_to_sense_ns = {(edges['t_sense_s'] - edges['t_wordline_s']) * 1e9:.4f}")
+    print(f"c_replica_ff = {c_replica * 1e15:.3f}")
+    print(f"c_replica_wire_ff = {c_replica_wire * 1e15:.3f}")
+    print(f"replica_cells = {cells}")
+    print(f"t_wordline_to_sense_ns = {(t_sense - t_wordline) * 1e9:.4f}")
+    print(f"t_wl_to_sae_extracted_ns = {reference['t_wl_to_sae_ns']:.4f}")
     print(f"bl_diff_model_mv = {model_mv:.2f}")
     print(f"bl_diff_extracted_mv = {reference['split_mv']:.2f}")
     print(f"bl_diff_error_pct = {error:.2f}")

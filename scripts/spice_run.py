@@ -17,8 +17,13 @@ class SpiceRunError(RuntimeError):
 
 
 def absolute_includes(text):
-    """The deck's project includes, reachable from any run folder."""
-    return text.replace(".include benches/", f".include {ROOT}/benches/")
+    """The deck's project includes, reachable from any run folder.
+
+    Cells that signoff puts in the netlist are not included by decks; the
+    ones they do include (the periphery) sit under cells/.
+    """
+    return text.replace(".include benches/", f".include {ROOT}/benches/").replace(
+        ".include cells/", f".include {ROOT}/cells/")
 
 
 def run(workdir, name, title, header, netlist, body):

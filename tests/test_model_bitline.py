@@ -79,3 +79,43 @@ def test_load_deck_refuses_an_unknown_port():
     netlist = ".subckt column wl0 pre_n extra vdd vss\nX0 bl wl0 n vss sg13_lv_nmos\n.ends column\n"
     with pytest.raises(bench.BenchError, match="extra"):
         bench.load_deck(netlist, [True])
+
+
+# ---------------------------------------------------------------- replica
+REPLICA = """.subckt replica_column rwl pre_n rbl vdd vss
+xcell0 rbl rblb rwl vdd vss replica_cell
+xcell1 rbl rblb rwl vdd vss replica_cell
+xcell2 rbl rblb vss vdd vss replica_cell
+xprecharge rbl rblb pre_n vdd precharge
+Cw0 rbl vss 5f
+.ends replica_column
+"""
+
+
+def test_replica_cells_on_the_replica_row_are_counted():
+    assert bench.replica_cells(REPLICA) == 2
+    assert bench.replica_cells(REPLICA.replace("rblb vss vdd", "rblb rwl vdd")) == 3
+
+
+def test_project_replica_column_puts_every_cell_on_the_row():
+    assert bench.replica_cells(bench.REPLICA_SCHEMATIC.read_text()) == 16
+
+
+@pytest.mark.parametrize("text", [REPLICA.replace(" rwl vdd vss replica_cell", " vss vdd vss replica_cell"),
+                                  REPLICA.replace("xcell1 rbl rblb rwl vdd vss", "xcell1 rbl rwl vdd vss")])
+def test_replica_without_cells_on_the_row_or_garbled_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.replica_cells(text)
+
+
+def test_replica_load_deck_drives_rbl_with_the_trip_inverter_and_no_wire():
+    deck = bench.replica_load_deck(REPLICA)
+    assert ".subckt replica_probe rwl pre_n rbl vdd vss" in deck
+    assert "Cw0" not in deck
+    assert "xprobe pin_rwl pin_pre_n rbl pin_vdd pin_vss replica_probe" in deck
+    assert "xtimer rbl 0 sae sae_n vddp 0 sense_timer" in deck
+    assert "vrbl rbl 0 dc {vdd} ac 1" in deck
+
+
+def test_replica_source_lists_every_point():
+    assert bench.replica_source([(0.0, 1.2), (1e-10, 0.6)]) == "vrbl rbl 0 pwl(0 1.2 1e-10 0.6)\n"

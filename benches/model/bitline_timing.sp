@@ -1,6 +1,6 @@
-bitline_timing  wordline and SAE edges of one read for the bitline model
+bitline_timing  wordline of one read for the bitline model
 * ------------------------------------------------------------------------
-* bitline_timing.sp  wordline waveform and SAE time of one read
+* bitline_timing.sp  wordline waveform of one read
 * ------------------------------------------------------------------------
 * The read of column_split with the critical column replaced by the load
 * that its cell and sense amplifier put on the row and on SAE. The drawn
@@ -9,22 +9,21 @@ bitline_timing  wordline and SAE edges of one read for the bitline model
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
 .include benches/lib/array_loads.spice
+.include cells/periphery.spice
 .include benches/lib/single_read.spice
 
 * ---------------------------------------------------------------- critical column's gates
 xedge_read wl14 pre_n sae vdd vddp 0 column_edge
 
-.save v(wl14) v(sae) v(vwl)
+.save v(wl14)
 
 .control
-tran 2p 4.5n 0 20p
-linearize v(wl14) v(sae) v(vwl)
+tran 2p 4n 0 20p
+linearize v(wl14)
 meas tran t_wordline when v(wl14) = 0.05 rise = 1
-meas tran t_sense when v(sae) = half rise = 1
 let wordline = v(wl14)
 wrdata wordline.txt wordline
 echo "t_wordline_s = $&t_wordline"
-echo "t_sense_s = $&t_sense"
 .endc
 
 .end
