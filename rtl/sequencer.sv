@@ -26,6 +26,17 @@ module phase_nor (
     assign Y = ~(A | B);
 endmodule
 
+// ---------------------------------------------------------------- window NOR
+// Retyped to the kit's sg13g2_nor2b_2, so that the constraints can check
+// the write flag against s3 at its pins.
+module window_nor (
+    input  logic A,
+    input  logic B_N,
+    output logic Y
+);
+    assign Y = ~(A | ~B_N);
+endmodule
+
 // ---------------------------------------------------------------- step flop
 // Retyped to the kit's sg13g2_dfrbp_1, whose Q_N gives the inverted counter
 // bit with no inverter after it.
@@ -157,5 +168,5 @@ module sequencer #(
     // Sense enable window
     // Open from the launching edge to the step 4 edge of a read. SAE falls
     // with it and resets the sense amplifiers, whose latches hold Q.
-    assign sae_en = step[3] & ~write;
+    window_nor sense_window (.A(write), .B_N(step[3]), .Y(sae_en));
 endmodule

@@ -70,7 +70,7 @@ def test_planted_fault_fails_every_write(tmp_path):
 
 
 def test_sense_window_in_writes_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, "assign sae_en = step[3] & ~write;", "assign sae_en = step[3];")
+    rtl = changed_rtl(tmp_path, ".A(write), .B_N(step[3])", ".A(1'b0), .B_N(step[3])")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
