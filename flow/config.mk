@@ -13,9 +13,9 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sequencer.sdc
 
-# The clock AND, the sense NOR3, the step flop and the phase NAND are typed
-# to kit cells in synthesis, held from the timing repair after the clock
-# tree (post_cts.tcl), and checked in the routed netlist.
+# The clock AND, the step flop and the two phase NORs are typed to kit cells
+# in synthesis, held from the timing repair after the clock tree
+# (post_cts.tcl), and checked in the routed netlist.
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/kit_cells.tcl
 
 # ---------------------------------------------------------------- corners
@@ -34,9 +34,9 @@ export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
-# Every output drives one kit buffer in the periphery over a short wire,
-# so only the inputs are buffered. A buffer on an output would add a stage
-# to each phase line.
+# Every output drives one or two kit gates in the periphery over a short
+# wire, so only the inputs are buffered. A buffer on an output would add a
+# stage to each phase line.
 export BUFFER_PORTS_ARGS = -inputs
 
 # ---------------------------------------------------------------- clock tree

@@ -6,9 +6,9 @@
 # flow_report.py checks them in the routed netlist.
 foreach {module cell} {
     clock_and  sg13g2_and2_1
-    clock_nor3 sg13g2_nor3_1
     step_flop  sg13g2_dfrbp_1
-    phase_nand sg13g2_nand2_1
+    phase_nor  sg13g2_nor2_2
+    window_nor sg13g2_nor2b_2
 } {
     setattr -set kit_cell 1 sequencer/t:${module}*
     chtype -set $cell sequencer/t:${module}*

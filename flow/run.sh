@@ -97,4 +97,5 @@ SPEF=$(results sequencer)/6_final.spef \
     || { tail -n 20 "$clock" >&2; exit 1; }
 
 # ---------------------------------------------------------------- figures
-exec python3 "$root/scripts/flow_report.py" "${arguments[@]}" --clock-load "$clock"
+exec python3 "$root/scripts/flow_report.py" "${arguments[@]}" --clock-load "$clock" \
+    --kit-cells "$root/flow/kit_cells.tcl"

@@ -4,10 +4,8 @@
 source /opt/signoff/sdc.tcl
 
 # ---------------------------------------------------------------- clocks
-# The datasheet allows a CLK high time of 0.60 to 0.65 ns. The waveform takes
-# 0.60, the shortest half step from a rising edge to a falling one. Paths
-# launched at the falling edge are timed only against falling-edge
-# references below, so no half step from a falling edge is left to the low time.
+# Every path runs between rising edges. The waveform takes the datasheet's
+# shortest CLK high time, 0.60 ns.
 create_clock -name clk -period 1.25 -waveform {0 0.60} [get_ports clk]
 set_clock_uncertainty -setup 0.02 [all_clocks]
 set_clock_uncertainty -hold  0.01 [all_clocks]
@@ -18,11 +16,6 @@ set_clock_uncertainty -hold  0.01 [all_clocks]
 create_generated_clock -name wake_clk -source [get_ports clk] -combinational \
     [get_pins wake_gate/X]
 
-# The sense clock is the NOR of CLK and two counter bits, so it rises at the
-# falling CLK edge in step 1 only.
-create_generated_clock -name sense_clk -source [get_ports clk] -combinational -invert \
-    [get_pins sense_gate/Y]
-
 # The write latch opens on the rising edge that returns the counter to idle
 # and closes on the launching edge, both through the counter's flops. The
 # edges 1 3 5 give that pair of rising edges a step apart, which is the
@@ -30,20 +23,12 @@ create_generated_clock -name sense_clk -source [get_ports clk] -combinational -i
 create_generated_clock -name write_open -source [get_ports clk] -edges {1 3 5} \
     [get_pins {write$_DLATCH_P_/GATE}]
 
-# ---------------------------------------------------------------- clock gates
-# A generated clock on a gate's output hides the gate's own gating check, so
-# the counter bits into the sense NOR3 get data checks against CLK. They must
-# settle before CLK falls, or SAE leaves late, and must not move before CLK
-# rises. A data check compares the launch with the edge before it, so the
-# multicycles move setup to the falling edge after the launch and hold to the
-# launching edge itself. OpenSTA warns that these pins are no endpoints while
-# reading the multicycles, and applies them to the data checks all the same.
-foreach enable {B C} {
-    set_data_check -fall_from [get_pins sense_gate/A] -to [get_pins sense_gate/$enable] -setup 0
-    set_data_check -rise_from [get_pins sense_gate/A] -to [get_pins sense_gate/$enable] -hold 0
-}
-set_multicycle_path -setup  1 -to [get_pins {sense_gate/B sense_gate/C}]
-set_multicycle_path -hold  -1 -to [get_pins {sense_gate/B sense_gate/C}]
+# ---------------------------------------------------------------- gates
+# Two gates need their inputs in order at their own pins, which only data
+# checks see. A data check is taken at the edge that launched its data, so
+# each multicycle moves it to the next rising edge.
+# OpenSTA warns that these pins are no endpoints while reading the
+# multicycles, and applies them to the data checks all the same.
 
 # READY must settle before CLK rises. It rises just after a wake-up clock
 # edge, so it cuts that pulse short, and it has no hold check against the
@@ -52,11 +37,20 @@ set_multicycle_path -hold  -1 -to [get_pins {sense_gate/B sense_gate/C}]
 set_data_check -rise_from [get_pins wake_gate/A] -to [get_pins wake_gate/B] -setup 0
 set_multicycle_path -setup  1 -to [get_pins wake_gate/B]
 
+# SAE_EN takes the write flag behind s3 at the launching edge, so the flag
+# must settle at sense_window before s3 rises there, or SAE_EN glitches at
+# the start of a write. The launching edge is the first after the latch opens.
+set_data_check -rise_from [get_pins sense_window/B_N] -to [get_pins sense_window/A] -setup 0
+set_multicycle_path -setup  1 -to [get_pins sense_window/A]
+
 # ---------------------------------------------------------------- drive and load
-# Every phase drives one kit buffer in the periphery (3.5 fF) over a short
-# wire, and READY a macro pin.
+# Each phase drives one kit gate in the periphery over a short wire, and
+# READY a macro pin. SAE_EN also drives the sense timer's two 4 um enable
+# gates, about 12 fF at the 1.5 fF a micron of gate width that the typical
+# Liberty gives the kit's nand2_2 inputs.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
+set_load 0.020 [get_ports sae_en]
 
 # ---------------------------------------------------------------- inputs
 # CS and WE come from the user's registers on CLK. Their setup leaves the
@@ -81,41 +75,21 @@ set_max_delay 1.25 -ignore_clock_latency -from [get_ports {rst_n pd}]
 set_false_path -hold -from [get_ports {rst_n pd}]
 
 # ---------------------------------------------------------------- outputs
-# Each periphery buffer takes about 0.25 ns at slow to drive its phase line,
-# and the line must switch within the step. The phases' order against the
+# Each periphery gate takes about 0.25 ns at slow to drive its line, and the
+# line must switch within the step. The phases' order against the
 # wordline and the bitlines is held in the transistor benches.
 set_output_delay {*}$outside -max 0.25 [all_outputs]
 set_output_delay {*}$outside -min 0.00 [all_outputs]
 
-# The sense flop launches SAE, and the read's WLEN_N through the phase NAND,
-# at the falling CLK edge in step 1. Both are timed from that falling edge to
-# the next one, and their order against the wordline is held in the
-# transistor benches. Their paths from the counter and the write latch (the
-# wordline's opening, and the sense flop's clear at step 4) keep the
-# rising-edge reference alone.
-set_output_delay {*}$outside -clock_fall -add_delay -max 0.25 [get_ports {sae wlen_n}]
-set_output_delay {*}$outside -clock_fall -add_delay -min 0.00 [get_ports {sae wlen_n}]
-set_false_path -from [get_clocks sense_clk] -rise_to [get_clocks clk]
-set_false_path -from [get_clocks {clk write_open}] -fall_to [get_clocks clk] -through [get_ports {sae wlen_n}]
-
-# The sense flop is cleared before its one clock edge in step 1, so SAE only
-# rises at the sense clock. A fall launched by that clock is no path.
-set_false_path -from [get_clocks sense_clk] -fall_through [get_pins {sae$_DFF_PN0_/Q}]
-
-# ---------------------------------------------------------------- sense flop clear
-# s3 releases the sense flop's clear at the launching edge, and the sense
-# clock first rises at the falling edge of the following step, a step and a
-# half later.
-set_multicycle_path -setup 2 -from [get_cells {s3$_DFF_PN0_}] -to [get_pins {sae$_DFF_PN0_/RESET_B}]
-set_multicycle_path -hold  1 -from [get_cells {s3$_DFF_PN0_}] -to [get_pins {sae$_DFF_PN0_/RESET_B}]
-
 # ---------------------------------------------------------------- write flag
-# The write flag changes only at idle. Every term that uses it (WDEN, the
-# write term of WLEN_N, and the sense flop, clocked only in step 1) is held
-# by s2, which rises one step after the launching edge. Paths from the latch
-# therefore have two steps from its opening.
-set_multicycle_path -setup 2 -through [get_pins {write$_DLATCH_P_/Q}]
-set_multicycle_path -hold  1 -through [get_pins {write$_DLATCH_P_/Q}]
+# The write flag changes only at idle. WDEN takes it behind s2, which rises
+# a step after the launching edge, so paths from the latch to WDEN have two
+# steps from its opening. At SAE_EN the flag cannot move the pin, because
+# the data check above holds it settled before s3 rises, so its path to the
+# pin is no setup path.
+set_multicycle_path -setup 2 -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports wden]
+set_multicycle_path -hold  1 -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports wden]
+set_false_path -setup -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports sae_en]
 
 # ---------------------------------------------------------------- derates
 set_timing_derate -early 0.95

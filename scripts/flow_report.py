@@ -160,6 +160,17 @@ def parse_antennas(log):
 
 
 # ---------------------------------------------------------------- netlist
+def listed_cells(script):
+    """The kit cells that flow/kit_cells.tcl retypes its modules to."""
+    found = re.findall(r"foreach\s*\{module cell\}\s*\{([^{}]*)\}", script)
+    if len(found) != 1:
+        raise ReportError("the kit cell script holds no single module list")
+    words = found[0].split()
+    if not words or len(words) % 2:
+        raise ReportError("the kit cell script's module list is garbled")
+    return set(words[1::2])
+
+
 def kit_cells(synthesised):
     """The retyped gates and their kit cells, as synthesis marked them."""
     expected = {}
@@ -172,7 +183,11 @@ def kit_cells(synthesised):
     return expected
 
 
-def check_cells(netlist, expected):
+def check_cells(netlist, expected, listed):
+    """Every listed kit cell marked in synthesis, and every marked gate routed as marked."""
+    unmarked = listed - set(expected.values())
+    if unmarked:
+        raise ReportError(f"synthesis marks no gate as {', '.join(sorted(unmarked))}")
     found = dict((name, cell) for cell, name in
                  re.findall(r"^\s*(\w+)\s+\\?([\w$\[\]]+)\s*\(", netlist, re.MULTILINE))
     for name, cell in expected.items():
@@ -235,6 +250,7 @@ def main(argv=None):
     parser.add_argument("--netlist", action="append", required=True, metavar="NAME=NETLIST")
     parser.add_argument("--synthesised", action="append", required=True, metavar="NAME=NETLIST")
     parser.add_argument("--clock-load", required=True, metavar="REPORT")
+    parser.add_argument("--kit-cells", required=True, metavar="SCRIPT")
     args = parser.parse_args(argv)
 
     try:
@@ -251,9 +267,10 @@ def main(argv=None):
                 raise ReportError(f"--{option} names {', '.join(sorted(paths)) or 'nothing'}, "
                                   f"--timing {', '.join(sorted(timing))}")
 
+        listed = listed_cells(read(args.kit_cells))
         worst, violations = [], 0
         for name in sorted(timing):
-            check_cells(read(files["netlist"][name]), kit_cells(read(files["synthesised"][name])))
+            check_cells(read(files["netlist"][name]), kit_cells(read(files["synthesised"][name])), listed)
             for corner, path in timing[name].items():
                 text = read(path)
                 check_setup(text)

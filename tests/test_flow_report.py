@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
 import flow_report as report  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "flow" / "kit_cells.tcl"
 SLOW = (CASES / "flow_timing_slow.rpt").read_text()
 FAST = (CASES / "flow_timing_fast.rpt").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
@@ -19,12 +21,13 @@ NETLIST = (CASES / "flow_netlist.v").read_text()
 SYNTHESISED = (CASES / "flow_synthesised.v").read_text()
 CHECK = (CASES / "flow_check_setup.rpt").read_text()
 CLOCK = (CASES / "flow_clock_load.rpt").read_text()
-KIT_CELLS = {"sense_gate": "sg13g2_nor3_1", "step2": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
-             "wordline_gate": "sg13g2_nand2_1"}
+KIT_CELLS = {"sense_window": "sg13g2_nor2b_2", "step2": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
+             "wordline_gate": "sg13g2_nor2_2"}
+LISTED = {"sg13g2_and2_1", "sg13g2_dfrbp_1", "sg13g2_nor2_2", "sg13g2_nor2b_2"}
 
 
 def arguments(tmp_path, slow=SLOW, fast=FAST, drc=DRC, log=LOG, netlist=NETLIST, synthesised=SYNTHESISED,
-              clock=CLOCK, name="sequencer"):
+              clock=CLOCK, name="sequencer", script=SCRIPT):
     files = {"slow.rpt": slow, "fast.rpt": fast, "drc.rpt": drc, "route.log": log, "final.v": netlist,
              "synth.v": synthesised, "clock.rpt": clock}
     folder = tmp_path / name
@@ -35,13 +38,13 @@ def arguments(tmp_path, slow=SLOW, fast=FAST, drc=DRC, log=LOG, netlist=NETLIST,
     return ["--timing", f"{name}:slow={folder / 'slow.rpt'}", "--timing", f"{name}:fast={folder / 'fast.rpt'}",
             "--drc", f"{name}={folder / 'drc.rpt'}", "--route-log", f"{name}={folder / 'route.log'}",
             "--netlist", f"{name}={folder / 'final.v'}", "--synthesised", f"{name}={folder / 'synth.v'}",
-            "--clock-load", str(folder / "clock.rpt")]
+            "--clock-load", str(folder / "clock.rpt"), "--kit-cells", str(script)]
 
 
 def two_variants(tmp_path, **second):
     first = arguments(tmp_path)
     other = arguments(tmp_path, name="sequencer_fastwake", **second)
-    return first[:-2] + other
+    return first[:-4] + other
 
 
 def figures(output):
@@ -115,7 +118,7 @@ def test_clean_check_setup_passes():
 
 
 def test_unconstrained_endpoints_fail():
-    with pytest.raises(report.ReportError, match=r"2 unconstrained endpoints\. \(sae, wlen_n\)"):
+    with pytest.raises(report.ReportError, match=r"2 unconstrained endpoints\. \(sae_en, wlen\)"):
         report.check_setup(CHECK)
 
 
@@ -136,7 +139,7 @@ def test_any_other_warning_fails(warning):
 
 
 def test_warnings_outside_the_section_are_not_read():
-    report.check_setup("[WARNING STA-1551] 'sense_gate/B' is not a valid endpoint.\n" + SLOW)
+    report.check_setup("[WARNING STA-1551] 'sense_window/A' is not a valid endpoint.\n" + SLOW)
 
 
 def test_missing_check_setup_section_fails():
@@ -198,26 +201,47 @@ def test_unmarked_synthesis_fails():
         report.kit_cells(SYNTHESISED.replace("kit_cell", "keep"))
 
 
+def test_listed_cells_of_the_flow():
+    assert report.listed_cells(SCRIPT.read_text()) == LISTED
+
+
+def test_garbled_module_list_fails():
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.listed_cells(SCRIPT.read_text().replace("phase_nor  sg13g2_nor2_2", "phase_nor"))
+
+
+def test_missing_module_list_fails():
+    with pytest.raises(report.ReportError, match="no single module list"):
+        report.listed_cells("chtype -set sg13g2_nor2_2 sequencer/t:phase_nor*\n")
+
+
 def test_kit_cells_found():
-    report.check_cells(NETLIST, KIT_CELLS)
+    report.check_cells(NETLIST, KIT_CELLS, LISTED)
+
+
+def test_unmarked_listed_cell_fails():
+    # the wordline NOR left to synthesis, so only three gates carry the mark
+    marked = {name: cell for name, cell in KIT_CELLS.items() if name != "wordline_gate"}
+    with pytest.raises(report.ReportError, match="marks no gate as sg13g2_nor2_2"):
+        report.check_cells(NETLIST, marked, LISTED)
 
 
 def test_resized_kit_cell_fails():
-    with pytest.raises(report.ReportError, match="wordline_gate is sg13g2_nand2_2"):
-        report.check_cells(NETLIST.replace("sg13g2_nand2_1 wordline_gate", "sg13g2_nand2_2 wordline_gate"),
-                           KIT_CELLS)
+    with pytest.raises(report.ReportError, match="wordline_gate is sg13g2_nor2_1"):
+        report.check_cells(NETLIST.replace("sg13g2_nor2_2 wordline_gate", "sg13g2_nor2_1 wordline_gate"),
+                           KIT_CELLS, LISTED)
 
 
 def test_lost_kit_cell_fails():
     with pytest.raises(report.ReportError, match="step2 is missing"):
-        report.check_cells(NETLIST.replace("sg13g2_dfrbp_1 step2", "sg13g2_dfrbp_1 step2_1"), KIT_CELLS)
+        report.check_cells(NETLIST.replace("sg13g2_dfrbp_1 step2", "sg13g2_dfrbp_1 step2_1"), KIT_CELLS, LISTED)
 
 
 # ---------------------------------------------------------------- clock pin
 def test_clock_load_known_answer():
     load = report.parse_clock_load(CLOCK)
-    assert load["pin"] == (pytest.approx(15.0650), pytest.approx(18.6333))
-    assert load["wire"] == (pytest.approx(11.2946), pytest.approx(11.2946))
+    assert load["pin"] == (pytest.approx(12.4151), pytest.approx(15.3907))
+    assert load["wire"] == (pytest.approx(8.7752), pytest.approx(8.7752))
 
 
 def test_clock_load_in_pf_fails():
@@ -227,7 +251,7 @@ def test_clock_load_in_pf_fails():
 
 def test_clock_load_without_wire_fails():
     with pytest.raises(report.ReportError, match="no single wire capacitance"):
-        report.parse_clock_load(CLOCK.replace(" Wire capacitance: 11.2946\n", ""))
+        report.parse_clock_load(CLOCK.replace(" Wire capacitance: 8.7752-8.7752\n", ""))
 
 
 def test_clock_load_of_another_net_fails():
@@ -237,7 +261,7 @@ def test_clock_load_of_another_net_fails():
 
 def test_clock_load_garbled_fails():
     with pytest.raises(report.ReportError, match="not a number"):
-        report.parse_clock_load(CLOCK.replace("15.0650-18.6333", "15.0650-l8.6333"))
+        report.parse_clock_load(CLOCK.replace("12.4151-15.3907", "12.4151-l5.3907"))
 
 
 # ---------------------------------------------------------------- figures
@@ -246,7 +270,7 @@ def test_main_prints_worst_over_corners(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert float(printed["worst_slack_ns"]) == pytest.approx(-0.1816)
     assert int(printed["route_violations"]) == 3
-    assert float(printed["clk_pin_cap_ff"]) == pytest.approx(18.6333 + 11.2946, abs=0.01)
+    assert float(printed["clk_pin_cap_ff"]) == pytest.approx(15.3907 + 8.7752, abs=0.01)
 
 
 @pytest.mark.parametrize("worse", ["sequencer", "sequencer_fastwake"])
@@ -258,7 +282,7 @@ def test_main_worst_over_variants(tmp_path, capsys, worse):
     fast = fast.replace("worst slack min 0.1209", "worst slack min 0.0100")
     args = []
     for name in ("sequencer", "sequencer_fastwake"):
-        args = args[:-2] + arguments(tmp_path, slow=slow, fast=fast if name == worse else FAST, name=name)
+        args = args[:-4] + arguments(tmp_path, slow=slow, fast=fast if name == worse else FAST, name=name)
     assert report.main(args) == 0
     printed = figures(capsys.readouterr().out)
     assert float(printed["worst_slack_ns"]) == pytest.approx(0.0100)
@@ -284,6 +308,22 @@ def test_main_check_setup_warning_fails(tmp_path, capsys):
 def test_main_missing_clock_load_fails(tmp_path, capsys):
     assert report.main(arguments(tmp_path, clock=None)) == 1
     assert "clock.rpt" in capsys.readouterr().err
+
+
+def test_main_missing_kit_cell_script_fails(tmp_path, capsys):
+    assert report.main(arguments(tmp_path, script=tmp_path / "kit_cells.tcl")) == 1
+    output = capsys.readouterr()
+    assert "kit_cells.tcl" in output.err
+    assert "worst_slack_ns" not in output.out
+
+
+def test_main_unretyped_gate_fails(tmp_path, capsys):
+    mark = "  (* kit_cell = 32'b00000000000000000000000000000001 *)\n"
+    synthesised = SYNTHESISED.replace('  (* hdlname = "wordline_gate" *)\n' + mark,
+                                      '  (* hdlname = "wordline_gate" *)\n')
+    assert synthesised != SYNTHESISED
+    assert report.main(arguments(tmp_path, synthesised=synthesised)) == 1
+    assert "marks no gate as sg13g2_nor2_2" in capsys.readouterr().err
 
 
 def test_main_worst_in_either_corner(tmp_path, capsys):
