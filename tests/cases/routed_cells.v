@@ -10,12 +10,11 @@ module sequencer (clk,
     .A2(clk),
     .B1(clk));
  sg13g2_inv_1 clkload0 (.A(clk));
- sg13g2_nor3_1 sense_gate (.A(clk),
-    .B(_08_),
-    .C(clk),
-    .Y(ready));
  sg13g2_dfrbpq_1 \wake_count[0]$_DFF_PN0_  (.RESET_B(clk),
     .D(_08_),
     .Q(ready),
     .CLK(clk));
+ sg13g2_nor2_2 wordline_gate (.A(clk),
+    .B(_08_),
+    .Y(ready));
 endmodule
