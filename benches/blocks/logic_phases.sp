@@ -11,23 +11,29 @@ rsupply vddp_src vddp 0.5
 .csparam half = {vdd/2}
 
 * ---------------------------------------------------------------- sequencers
-* Both views take the same pins. Each output drives the kit buffer that
-* follows it in the macro core.
-xrtl clk rst_n pd cs we latch_rtl pre_n_rtl wlen_n_rtl sae_rtl wden_rtl ready_rtl vddp 0 sequencer_fastwake_rtl
-xgl  clk rst_n pd cs we latch_gl  pre_n_gl  wlen_n_gl  sae_gl  wden_gl  ready_gl  vddp 0 sequencer_fastwake
+* Both views take the same pins. Each output drives what follows it in the
+* periphery: a kit buffer on LATCH, PRE_N and WDEN, the row gate on WLEN,
+* and the sense timer and the read flag's inverter on SAE_EN.
+xrtl clk rst_n pd cs we latch_rtl pre_n_rtl wlen_rtl sae_en_rtl wden_rtl ready_rtl vddp 0 sequencer_fastwake_rtl
+xgl  clk rst_n pd cs we latch_gl  pre_n_gl  wlen_gl  sae_en_gl  wden_gl  ready_gl  vddp 0 sequencer_fastwake
 
-xload_latch_rtl  b_latch_rtl  latch_rtl  vddp 0 sg13g2_buf_4
-xload_pre_n_rtl  b_pre_n_rtl  pre_n_rtl  vddp 0 sg13g2_buf_8
-xload_wlen_n_rtl b_wlen_n_rtl wlen_n_rtl vddp 0 sg13g2_buf_2
-xload_sae_rtl    b_sae_rtl    sae_rtl    vddp 0 sg13g2_buf_8
-xload_wden_rtl   b_wden_rtl   wden_rtl   vddp 0 sg13g2_buf_4
-xload_latch_gl   b_latch_gl   latch_gl   vddp 0 sg13g2_buf_4
-xload_pre_n_gl   b_pre_n_gl   pre_n_gl   vddp 0 sg13g2_buf_8
-xload_wlen_n_gl  b_wlen_n_gl  wlen_n_gl  vddp 0 sg13g2_buf_2
-xload_sae_gl     b_sae_gl     sae_gl     vddp 0 sg13g2_buf_8
-xload_wden_gl    b_wden_gl    wden_gl    vddp 0 sg13g2_buf_4
+xload_latch_rtl b_latch_rtl latch_rtl vddp 0 sg13g2_buf_4
+xload_pre_n_rtl b_pre_n_rtl pre_n_rtl vddp 0 sg13g2_buf_8
+xload_wden_rtl  b_wden_rtl  wden_rtl  vddp 0 sg13g2_buf_4
+xload_latch_gl  b_latch_gl  latch_gl  vddp 0 sg13g2_buf_4
+xload_pre_n_gl  b_pre_n_gl  pre_n_gl  vddp 0 sg13g2_buf_8
+xload_wden_gl   b_wden_gl   wden_gl   vddp 0 sg13g2_buf_4
 cready_rtl ready_rtl 0 5f
 cready_gl  ready_gl  0 5f
+
+* The replica bitline is held high, so the timer never fires and SAE_EN
+* sees the enable NAND's input with the trip inverter's output low.
+xtimer_rtl     vddp       sae_en_rtl sae_rtl   sae_n_rtl vddp 0 sense_timer
+xgate_wlen_rtl wlen_n_rtl wlen_rtl   sae_n_rtl vddp      0      sg13g2_nand2_2
+xinv_read_rtl  read_n_rtl sae_en_rtl vddp      0                sg13g2_inv_1
+xtimer_gl      vddp       sae_en_gl  sae_gl    sae_n_gl  vddp 0 sense_timer
+xgate_wlen_gl  wlen_n_gl  wlen_gl    sae_n_gl  vddp      0      sg13g2_nand2_2
+xinv_read_gl   read_n_gl  sae_en_gl  vddp      0                sg13g2_inv_1
 
 * ---------------------------------------------------------------- stimulus
 * Clock edges at 0.625 ns + k x 1.25 ns. Reset ends at 2 ns, READY rises on
@@ -45,8 +51,8 @@ vwe  we_src 0 pwl(0 0 7.5n 0 7.55n {vdd} 8.75n {vdd} 8.8n 0)
 rwe  we_src we 100
 
 .save v(clk) v(ready_rtl) v(ready_gl)
-+ v(latch_rtl) v(pre_n_rtl) v(wlen_n_rtl) v(sae_rtl) v(wden_rtl)
-+ v(latch_gl) v(pre_n_gl) v(wlen_n_gl) v(sae_gl) v(wden_gl)
++ v(latch_rtl) v(pre_n_rtl) v(wlen_rtl) v(sae_en_rtl) v(wden_rtl)
++ v(latch_gl) v(pre_n_gl) v(wlen_gl) v(sae_en_gl) v(wden_gl)
 .tran 50p 29n
 
 .control
@@ -68,45 +74,45 @@ foreach view rtl gl
   let t0 = t_write - 0.2e-9
   meas tran w_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t0
   meas tran w_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t0
-  meas tran w_wlen_n_fall_$view when v(wlen_n_$view)=$&half fall=1 td=$&t0
+  meas tran w_wlen_rise_$view   when v(wlen_$view)=$&half   rise=1 td=$&t0
   meas tran w_wden_rise_$view   when v(wden_$view)=$&half   rise=1 td=$&t0
-  meas tran w_wlen_n_rise_$view when v(wlen_n_$view)=$&half rise=1 td=$&t0
+  meas tran w_wlen_fall_$view   when v(wlen_$view)=$&half   fall=1 td=$&t0
   meas tran w_wden_fall_$view   when v(wden_$view)=$&half   fall=1 td=$&t0
   meas tran w_pre_n_fall_$view  when v(pre_n_$view)=$&half  fall=1 td=$&t0
   meas tran w_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t0
   let t1 = t_read - 0.2e-9
-  meas tran w_sae_max_$view max v(sae_$view) from=$&t0 to=$&t1
+  meas tran w_sae_en_max_$view max v(sae_en_$view) from=$&t0 to=$&t1
 
   meas tran r_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t1
   meas tran r_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t1
-  meas tran r_wlen_n_fall_$view when v(wlen_n_$view)=$&half fall=1 td=$&t1
-  meas tran r_sae_rise_$view    when v(sae_$view)=$&half    rise=1 td=$&t1
-  meas tran r_wlen_n_rise_$view when v(wlen_n_$view)=$&half rise=1 td=$&t1
-  meas tran r_sae_fall_$view    when v(sae_$view)=$&half    fall=1 td=$&t1
+  meas tran r_sae_en_rise_$view  when v(sae_en_$view)=$&half rise=1 td=$&t1
+  meas tran r_wlen_rise_$view    when v(wlen_$view)=$&half   rise=1 td=$&t1
+  meas tran r_wlen_fall_$view    when v(wlen_$view)=$&half   fall=1 td=$&t1
+  meas tran r_sae_en_fall_$view  when v(sae_en_$view)=$&half fall=1 td=$&t1
   meas tran r_pre_n_fall_$view  when v(pre_n_$view)=$&half  fall=1 td=$&t1
   meas tran r_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t1
   meas tran r_wden_max_$view max v(wden_$view) from=$&t1 to=28.9e-9
 
-  foreach edge latch_fall pre_n_rise wlen_n_fall wden_rise wlen_n_rise wden_fall pre_n_fall latch_rise
+  foreach edge latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
     let ns = (w_{$edge}_$view - t_write) * 1e9
     echo "write_{$edge}_{$view}_ns = $&ns"
   end
-  foreach edge latch_fall pre_n_rise wlen_n_fall sae_rise wlen_n_rise sae_fall pre_n_fall latch_rise
+  foreach edge latch_fall pre_n_rise sae_en_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
     let ns = (r_{$edge}_$view - t_read) * 1e9
     echo "read_{$edge}_{$view}_ns = $&ns"
   end
-  let mv = w_sae_max_$view * 1e3
-  echo "write_sae_max_{$view}_mv = $&mv"
+  let mv = w_sae_en_max_$view * 1e3
+  echo "write_sae_en_max_{$view}_mv = $&mv"
   let mv = r_wden_max_$view * 1e3
   echo "read_wden_max_{$view}_mv = $&mv"
 end
 
 * ---------------------------------------------------------------- views against each other
 let worst = 0
-foreach edge latch_fall pre_n_rise wlen_n_fall wden_rise wlen_n_rise wden_fall pre_n_fall latch_rise
+foreach edge latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
   let worst = max(worst, abs(w_{$edge}_gl - w_{$edge}_rtl))
 end
-foreach edge latch_fall pre_n_rise wlen_n_fall sae_rise wlen_n_rise sae_fall pre_n_fall latch_rise
+foreach edge latch_fall pre_n_rise sae_en_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
   let worst = max(worst, abs(r_{$edge}_gl - r_{$edge}_rtl))
 end
 let worst_ps = worst * 1e12
