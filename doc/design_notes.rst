@@ -249,6 +249,16 @@ models.
    hold false path still govern them, and scripts/flow_report.py fails on
    any check_setup warning.
 
+3.17 SAE_EN short of setup from the write latch
+   The first routed run after the sequencer lost its sense flop missed setup
+   at the slow Liberty corner by 0.34 ns (0.37 ns in the fast wake-up
+   variant) at SAE_EN. The output check timed the write latch's path to the
+   pin within one step, while the flag only has to settle before s3 rises at
+   the launching edge, because s3 holds SAE_EN low until then. SAE_EN is now
+   a retyped nor2b_2 (``sense_window``) with a data check at its pins that
+   holds the flag ahead of s3, the latch's path to the pin is a setup false
+   path, and the rerun met timing with 0.051 ns to spare.
+
 4. Benches and model
 ====================
 
