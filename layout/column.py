@@ -7,6 +7,7 @@ import os
 import pya
 
 OUTPUT = os.environ.get("COLUMN_GDS", "build/gds/column.gds")
+REPLICA_OUTPUT = os.environ.get("REPLICA_GDS", "build/gds/replica_column.gds")
 
 # ---------------------------------------------------------------- layers
 LAYERS = {
@@ -97,8 +98,11 @@ WORDLINE_END = 3.45
 ROWS         = 16
 
 
-def bitcell(row, base, sense, pull_up):
-    """One cell, its bitline contact at base and its body towards sense."""
+def bitcell(row, base, sense, pull_up, replica=False):
+    """One cell, its bitline contact at base and its body towards sense.
+
+    A replica cell has its blb-side node strapped to VDD and leaves its
+    wordline to the array."""
     def y(offset):
         return base + sense * offset
 
@@ -123,7 +127,8 @@ def bitcell(row, base, sense, pull_up):
     mbox("metal2", -2.70, 0.105, -2.40, 0.595)
     mbox("via2", -2.64, 0.315, -2.45, 0.505)
     box("metal3", -WORDLINE_END, y(0.31), 2.69, y(0.51))
-    label("metal3", f"wl{row}", -WORDLINE_END + 0.1, y(0.41))
+    if not replica:
+        label("metal3", f"wl{row}", -WORDLINE_END + 0.1, y(0.41))
 
     # storage nodes
     mbox("metal1", -2.22, 0.43, -pull_up + 0.08, 0.59)
@@ -164,14 +169,26 @@ def bitcell(row, base, sense, pull_up):
     box("metal3", -0.97, y(0.935), 0.97, y(1.225))
     box("via3", -0.095, y(0.985), 0.095, y(1.175))
 
+    # replica: blb-side node to VDD across its pull-up
+    if replica:
+        box("metal1", pull_up - 0.08, y(0.43), pull_up + 0.08, y(1.00))
 
-def array(bottom):
+
+def array(bottom, replica=False):
     for pair in range(ROWS // 2):
         base = bottom + pair * PAIR
         pull_up = COLUMNS[pair % 2]
-        bitcell(2 * pair, base, 1, pull_up)
-        bitcell(2 * pair + 1, base + PAIR, -1, pull_up)
+        bitcell(2 * pair, base, 1, pull_up, replica)
+        bitcell(2 * pair + 1, base + PAIR, -1, pull_up, replica)
     top_line = bottom + ROWS // 2 * PAIR
+
+    # replica: every wordline joined on Metal4 at its driven end
+    if replica:
+        lines = [bottom + pair * PAIR + offset for pair in range(ROWS // 2) for offset in (0.41, PAIR - 0.41)]
+        for line in lines:
+            box("via3", -3.40, line - 0.095, -3.21, line + 0.095)
+        box("metal4", -WORDLINE_END, lines[0] - 0.145, -3.16, lines[-1] + 0.145)
+        label("metal4", "rwl", -3.305, lines[0])
 
     # Rows of neighbouring pairs face each other across their shared bitline
     # contact, where their wordlines ran 0.5 um apart and a rising row lifted
@@ -414,8 +431,11 @@ def sense_amp(y_input):
     box("metal1", -1.61, reset - 0.98, 1.61, reset - 0.72)
     vddp_strap(reset - 0.85)
     box("nwell", -2.5, reset - 2.0, 2.5, cross_n - 2.1)
-    box("nwell", -3.0, reset - 1.5, -1.5, reset - 0.2)
-    tap("ntap1", -2.2, reset - 0.85, 1.0, 0.6)
+
+    # well tap beside the reset row, clear of the Q stage below
+    box("nwell", -3.14, reset - 2.0, -1.5, reset + 0.7)
+    tap("ntap1", -2.2, reset + 0.05, 1.0, 0.6)
+    column_m1(-2.2, reset - 0.72, reset)
     return reset - 0.98, cross_p
 
 
@@ -430,27 +450,50 @@ def vddp_strap(y):
     box("via1", (VDDP_LINE[0] + VDDP_LINE[1]) / 2 - 0.095, y - 0.095, (VDDP_LINE[0] + VDDP_LINE[1]) / 2 + 0.095, y + 0.095)
 
 
-# ---------------------------------------------------------------- output latch and Q driver
+# ---------------------------------------------------------------- output latch and Q stage
 # Devices of different widths never share a diffusion column here: the
 # narrower one's gate end cap would pass 0.04 um from the wider activ (Gat.d).
+# The Q stage's pmos row sits between the reset row and the latch and its
+# nmos row below the latch, so that each well stays in one piece. Left and
+# right each run on one poly line from the Q stage's pmos row to its nmos
+# row, and the latch's input contacts feed every gate on it.
 def latch(y_top, cross_p):
-    y = y_top - 0.95
-    row([("pmos", 0.3, 0.13, -1.53, 1), ("pmos", 0.45, 0.13, -0.51, 1), ("pmos", 0.45, 0.13, 0.0, 1),
-         ("pmos", 0.3, 0.13, 1.02, 1), ("pmos", 1.2, 0.13, 2.07, 1)], y)
-    for x in (-1.53, 0.0, 1.53, 2.07):
-        column_m1(x, y, y_top)
-    box("metal1", -1.61, y_top - 0.26, 2.15, y_top)
-    for side in (-1, 1):
-        box("metal1", side * 1.10, y - 0.1, side * 0.43, y + 0.1)
-
+    p_top = y_top - 0.2
+    y = p_top - 2.23
     jog, inputs, upper, lower = y - 0.70, y - 1.10, y - 1.70, y - 2.20
     n_y = lower - 0.6
-    row([("nmos", 0.3, 0.13, -1.02, 1), ("nmos", 0.3, 0.13, -0.51, 1), ("nmos", 0.3, 0.13, 0.0, 1),
-         ("nmos", 0.3, 0.13, 0.51, 1), ("nmos", 0.6, 0.13, 2.07, 1)], n_y)
+    n_top = n_y - 0.83
+    strap = n_top - 1.33
+
+    # Q stage pmos, drivers inside
+    row([("pmos", 2.0, 0.13, -1.02, 2), ("pmos", 2.0, 0.13, 0.0, 2)], p_top - 0.5)
+    box("psd", -0.84, p_top, 0.84, y_top + 0.4)
+    row([("pmos", 1.5, 0.13, -2.04, 1), ("pmos", 1.5, 0.13, 1.53, 1)], p_top - 0.75)
+    for x in (-1.53, -1.02, 0.0, 1.02, 1.53):
+        column_m1(x, p_top, y_top)
+    for side in (-1, 1):
+        box("poly", side * 0.19, p_top - 1.70, side * 1.85, p_top - 1.57)
+        for x in (0.255, 0.765):
+            box("poly", side * x - 0.065, p_top - 1.70, side * x + 0.065, p_top - 1.0)
+        box("poly", side * 1.72, p_top - 1.70, side * 1.85, p_top - 1.5)
+
+    # latch pmos with the keepers
+    row([("pmos", 0.3, 0.26, -2.68, 1), ("pmos", 0.3, 0.13, -1.53, 1), ("pmos", 0.45, 0.13, -0.51, 1),
+         ("pmos", 0.45, 0.13, 0.0, 1), ("pmos", 0.3, 0.13, 1.02, 1), ("pmos", 0.3, 0.26, 2.04, 1)], y)
+    column_m1(0.0, y, p_top - 1.0)
+    for side in (-1, 1):
+        column_m1(side * 1.53, y, p_top - 1.5)
+        box("metal1", side * 1.45, y + 0.1, side * 2.12, y + 0.41)
+        box("metal1", side * 1.10, y - 0.1, side * 0.43, y + 0.1)
+
+    # latch nmos with the keepers
+    row([("nmos", 0.3, 0.26, -2.68, 1), ("nmos", 0.3, 0.13, -1.02, 1), ("nmos", 0.3, 0.13, -0.51, 1),
+         ("nmos", 0.3, 0.13, 0.0, 1), ("nmos", 0.3, 0.13, 0.51, 1), ("nmos", 0.3, 0.26, 2.04, 1)], n_y)
     for x in (-0.51, 0.51):
         box("metal1", x - 0.155, n_y - 0.15, x + 0.155, n_y + 0.15)
-    for x in (-0.255, 0.255, 2.325):
-        box("poly", x - 0.065, n_y, x + 0.065, y)
+    for side in (-1, 1):
+        box("poly", side * 0.19, n_top, side * 0.32, p_top - 1.57)
+        box("poly", side * 2.23, n_y, side * 2.49, y)
 
     # hold and hold_n: drains straight down, gates jogged to the nmos stack
     for side in (-1, 1):
@@ -466,28 +509,60 @@ def latch(y_top, cross_p):
         via1_on(-side * 1.02, y_gate)
         box("metal2", side * 0.795, y_gate - 0.1, -side * 1.12, y_gate + 0.1)
 
-    # Q driver
-    box("poly", 2.05, upper - 0.15, 2.35, upper + 0.15)
-    box("cont", 2.12, upper - 0.08, 2.28, upper + 0.08)
-    box("metal1", 1.02, upper - 0.13, 2.28, upper + 0.13)
-    column_m1(2.58, n_y, y)
-    label("metal1", "q", 2.58, lower)
+    # keeper gates from hold and hold_n
+    for side in (-1, 1):
+        box("poly", side * 2.18, upper - 0.15, side * 2.48, upper + 0.15)
+        box("cont", side * 2.33 - 0.08, upper - 0.08, side * 2.33 + 0.08, upper + 0.08)
+        box("metal1", side * 1.02, upper - 0.13, side * 2.41, upper + 0.13)
+        column_m1(side * 2.68, n_y, y)
 
     # inputs from the sense amplifier on Metal3
     for side in (-1, 1):
         poly_contact(side * 0.255, inputs)
         stack(side * 0.255, inputs, 2)
-        box("metal3", side * 0.41, cross_p - 0.4, side * 0.61, y_top + 0.5)
-        box("metal3", side * 0.155, y_top + 0.3, side * 0.61, y_top + 0.5)
-        box("metal3", side * 0.155, inputs - 0.145, side * 0.355, y_top + 0.5)
+        box("metal3", side * 0.41, cross_p - 0.4, side * 0.61, y + 1.45)
+        box("metal3", side * 0.155, y + 1.25, side * 0.61, y + 1.45)
+        box("metal3", side * 0.155, inputs - 0.145, side * 0.355, y + 1.45)
+
+    # Q stage nmos, inverters inside
+    row([("nmos", 0.5, 0.13, -0.51, 1), ("nmos", 0.5, 0.13, 0.0, 1)], n_top - 0.25)
+    row([("nmos", 1.0, 0.13, -1.53, 1), ("nmos", 1.0, 0.13, 1.02, 1)], n_top - 0.5)
+    for side in (-1, 1):
+        gate_contact(side * 1.275, 0.13, n_top, 1)
+        column_m1(side * 0.51, n_top - 0.25, n_top + 0.48)
+        box("metal1", side * 1.575, n_top + 0.22, side * 0.43, n_top + 0.48)
+
+    # left_b and right_b down Metal2
+    start, end = p_top - 1.35, n_top + 0.35
+    for side in (-1, 1):
+        via1_on(side * 2.04, start)
+        box("metal2", side * 2.14, start - 0.1, side * 1.33, start + 0.1)
+        box("metal2", side * 1.53, end - 0.1, side * 1.33, start + 0.1)
+        via1_on(side * 1.43, end, "x")
+
+    # q and qd, crossed on Metal2 and down Metal3
+    for side, y_cross in ((-1, p_top - 0.8), (1, p_top - 0.2)):
+        via1_on(side * 0.51, y_cross)
+        box("metal2", side * 0.61, y_cross - 0.1, -side * 2.0, y_cross + 0.1)
+        via2_on(-side * 1.85, y_cross)
+        box("metal3", -side * 1.75, n_top - 0.445, -side * 1.95, p_top - 0.055)
+        for y_drop in (lower, n_top - 0.3):
+            box("via2", -side * 1.85 - 0.095, y_drop - 0.095, -side * 1.85 + 0.095, y_drop + 0.095)
+        box("metal2", -side * 1.75, lower - 0.36, -side * 1.95, lower + 0.36)
+        box("via1", -side * 1.85 - 0.095, lower - 0.095, -side * 1.85 + 0.095, lower + 0.095)
+        box("metal1", -side * 1.705, lower - 0.105, -side * 2.76, lower + 0.105)
+        via1_on(-side * 1.53, n_top - 0.3)
+        box("metal2", -side * 1.43, n_top - 0.445, -side * 2.0, n_top - 0.155)
+    label("metal1", "q", 2.68, lower)
 
     # ground strap and tap
-    strap = n_y - 0.3 - 0.35
-    for x in (0.0, 2.07):
+    for x in (0.0, -2.04, 2.04):
         column_m1(x, strap, n_y)
+    for x in (-1.02, 1.02):
+        column_m1(x, strap, n_top - 0.5)
     box("metal1", -GROUND[1], strap - 0.13, GROUND[1], strap + 0.13)
     ground_tap(strap, (-1,))
-    box("nwell", -2.5, y - 1.4, 3.05, y_top + 0.5)
+    box("nwell", -3.14, y - 1.4, 3.14, p_top + 0.31)
     return strap
 
 
@@ -567,6 +642,61 @@ def write_logic(strap):
     return levels[4], levels[1], bottom
 
 
+# ---------------------------------------------------------------- replica bitline loads
+# Copies of the devices that the column hangs on BL, at the same places, held off
+def replica_restore():
+    transistor("pmos", 0.3, 0.13, -1.1, -0.75, -1)
+    box("metal1", -1.25, -0.855, -2.045, -0.645)
+    via1_on(-1.9, -0.75, "x")
+    box("poly", -0.77, -1.07, -0.45, -0.94)
+    poly_contact(-0.45, -1.005)
+    column_m1(-0.45, -3.1, -0.875)
+    column_m1(-1.1, -3.1, -1.26)
+    tap("ntap1", 0, -3.0, 1.0, 0.6)
+    box("metal1", -1.18, -3.1, 1.18, -2.9)
+    stack(0, -3.0, 3)
+    box("nwell", -WELL, -3.6, WELL, 0.0)
+
+
+def replica_pulldown(y):
+    row([("nmos", 1.5, 0.13, -1.02, 1)], y)
+    box("metal1", -1.10, y + 0.395, -2.045, y + 0.605)
+    via1_on(-1.9, y + 0.5, "x")
+    gate_contact(-0.765, 0.13, y + 0.75, 1)
+    box("metal1", -0.91, y + 0.94, -0.43, y + 1.26)
+    column_m1(-0.51, y + 0.75, y + 1.26)
+    stack(-0.51, y, 2)
+    ground_strap(y)
+
+    # The column's data_n line runs beside BL and crosses it to this gate. A
+    # copy on VSS gives RBL the same coupling.
+    y_pad = y + 1.1
+    stack(-0.765, y_pad, 2)
+    box("metal3", -0.615, y_pad - 0.1, -(DATA_X + 0.145), y_pad + 0.1)
+    via2_on(-DATA_X, y_pad)
+    box("metal2", -(DATA_X - 0.1), SENSE_Y - 1.2, -(DATA_X + 0.1), y_pad + 0.145)
+    box("metal2", -GROUND[0], SENSE_Y - 1.2, -(DATA_X - 0.1), SENSE_Y - 1.0)
+
+
+def replica_input(y):
+    row([("nmos", 4.0, 0.13, -1.02, 2)], y)
+    for x in (-0.765, -0.255):
+        gate_contact(x, 0.13, y + 1.0, 1)
+    box("metal1", -0.175, y + 1.22, -2.045, y + 1.48)
+    via1_on(-1.9, y + 1.35, "x")
+    for x in (-1.02, -0.51, 0.0):
+        column_m1(x, y - 1.22, y - 1.0)
+    box("metal1", -GROUND[1], y - 1.48, 0.08, y - 1.22)
+    ground_tap(y - 1.35, (-1,))
+
+
+def write(cell, path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
 # ---------------------------------------------------------------- column
 ARRAY_BOTTOM = 0.0
 array_top = array(ARRAY_BOTTOM)
@@ -594,6 +724,27 @@ box("metal4", -0.25, -3.15, 0.25, column_top - 0.4)
 label("metal4", "vdd", 0, array_top / 2)
 label("metal2", "vss", -VSS_X, ARRAY_BOTTOM - 2.0)
 label("metal2", "vddp", (VDDP_LINE[0] + VDDP_LINE[1]) / 2, column_bottom + 1.0)
+write(top, OUTPUT)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
+# ---------------------------------------------------------------- replica column
+# Sixteen cells on the replica row, with the column's precharge, bitline wire
+# and bitline loads, so that RBL carries the drawn bitline's capacitance
+top = layout.create_cell("replica_column")
+array(ARRAY_BOTTOM, replica=True)
+precharge(array_top)
+replica_restore()
+replica_pulldown(pulldown_y)
+ground_tap(pulldown_y - 0.8)
+replica_input(SENSE_Y)
+
+# long lines
+for side in (-1, 1):
+    box("metal2", side * BITLINE[0], SENSE_Y + 1.2, side * BITLINE[1], column_top - 1.45)
+    box("metal2", side * GROUND[0], SENSE_Y - 1.6, side * GROUND[1], array_top + 0.15)
+box("metal4", -0.25, -3.15, 0.25, column_top - 0.4)
+
+# ports
+label("metal2", "rbl", -(BITLINE[0] + BITLINE[1]) / 2, ARRAY_BOTTOM - 2.0)
+label("metal4", "vdd", 0, array_top / 2)
+label("metal2", "vss", -VSS_X, ARRAY_BOTTOM - 2.0)
+write(top, REPLICA_OUTPUT)
