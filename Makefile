@@ -55,8 +55,10 @@ build/gl/%.spice: build/flow/%/routed.v scripts/gl2spice.py
 
 # ---------------------------------------------------------------- layout
 # Each drawn leaf is placed by its own KLayout script from the kit's PCells.
+# The column's script also draws the replica column, from the same cell.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+COLUMN_LAYOUTS := build/gds/column.gds build/gds/replica_column.gds
+LAYOUTS := $(sort $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)) $(COLUMN_LAYOUTS))
 
 layout: $(LAYOUTS) build/extracted/column.spice
 
@@ -66,6 +68,11 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -r $<
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+$(COLUMN_LAYOUTS) &: layout/column.py
+	@mkdir -p build/gds build/tmp/column
+	TMPDIR=$(abspath build/tmp/column) $(KLAYOUT) -r $<
+	@for gds in $(COLUMN_LAYOUTS); do test -s $$gds || { echo "layout: $< wrote no $$gds" >&2; exit 1; }; done
 
 # The column's capacitance-only extraction, against which the array loads
 # typed in benches/lib/array_loads.spice are compared (tests/test_array_loads.py)
