@@ -1,6 +1,6 @@
-wlgen_droop  rail droop when one row opens
+wlgen_droop  rail droop when a read opens two rows
 * ------------------------------------------------------------------------
-* wlgen_droop.sp  rail droop from one wordline pulse
+* wlgen_droop.sp  rail droop from the wordline pulses of one read
 * ------------------------------------------------------------------------
 .include benches/lib/sources.spice
 .include benches/lib/trim.spice
@@ -14,7 +14,7 @@ xtrim  trim0  trim1  trim2  trim_pins
 vpd    pdsrc  0  0
 rpd    pdsrc  pd  1k
 
-* ---------------------------------------------------------------- one row for 2 ns
+* ---------------------------------------------------------------- both rows for 2 ns
 vsel   selsrc 0  pwl(0 {vdd} 1u {vdd} 1.00005u 0 1.002u 0 1.00205u {vdd})
 rsel   selsrc sel  100
 

@@ -1,6 +1,12 @@
 * ------------------------------------------------------------------------
-* wlgen_load.spice  wordline drivers and one open row on VWL
+* wlgen_load.spice  wordline drivers and the two rows of a read on VWL
 * ------------------------------------------------------------------------
+.include benches/lib/array_loads.spice
+
+* The replica row's cell is read from its schematic where a configuration
+* does not list it, as wlgen_trim reads the other cells of the load.
+.include cells/replica_cell.spice
+
 .subckt wlgen_load vwl sel vdd vss
 
 * ---------------------------------------------------------------- driver inputs
@@ -8,6 +14,7 @@ vin_off  in_off  vss  {vdd}
 rin_off  in_off  off  1k
 
 * ---------------------------------------------------------------- closed rows
+xdrv00  off  wl00  vwl  vss  wl_driver
 xdrv01  off  wl01  vwl  vss  wl_driver
 xdrv02  off  wl02  vwl  vss  wl_driver
 xdrv03  off  wl03  vwl  vss  wl_driver
@@ -21,49 +28,74 @@ xdrv10  off  wl10  vwl  vss  wl_driver
 xdrv11  off  wl11  vwl  vss  wl_driver
 xdrv12  off  wl12  vwl  vss  wl_driver
 xdrv13  off  wl13  vwl  vss  wl_driver
-xdrv14  off  wl14  vwl  vss  wl_driver
 xdrv15  off  wl15  vwl  vss  wl_driver
 
-* 50 um of wordline x 0.2 fF/um
-cw_wl01  wl01  vss  10f
-cw_wl02  wl02  vss  10f
-cw_wl03  wl03  vss  10f
-cw_wl04  wl04  vss  10f
-cw_wl05  wl05  vss  10f
-cw_wl06  wl06  vss  10f
-cw_wl07  wl07  vss  10f
-cw_wl08  wl08  vss  10f
-cw_wl09  wl09  vss  10f
-cw_wl10  wl10  vss  10f
-cw_wl11  wl11  vss  10f
-cw_wl12  wl12  vss  10f
-cw_wl13  wl13  vss  10f
-cw_wl14  wl14  vss  10f
-cw_wl15  wl15  vss  10f
+* Drawn wiring of sixteen columns (benches/lib/array_loads.spice)
+cw_wl00  wl00  vss  {16 * c_wl_edge}
+cw_wl01  wl01  vss  {16 * c_wl_inner}
+cw_wl02  wl02  vss  {16 * c_wl_inner}
+cw_wl03  wl03  vss  {16 * c_wl_inner}
+cw_wl04  wl04  vss  {16 * c_wl_inner}
+cw_wl05  wl05  vss  {16 * c_wl_inner}
+cw_wl06  wl06  vss  {16 * c_wl_inner}
+cw_wl07  wl07  vss  {16 * c_wl_inner}
+cw_wl08  wl08  vss  {16 * c_wl_inner}
+cw_wl09  wl09  vss  {16 * c_wl_inner}
+cw_wl10  wl10  vss  {16 * c_wl_inner}
+cw_wl11  wl11  vss  {16 * c_wl_inner}
+cw_wl12  wl12  vss  {16 * c_wl_inner}
+cw_wl13  wl13  vss  {16 * c_wl_inner}
+cw_wl15  wl15  vss  {16 * c_wl_edge}
 
-* ---------------------------------------------------------------- open row
-* The row opens while sel is low.
-xdrv00  sel  wl00  vwl  vss  wl_driver
-cw_wl00  wl00  vss  10f
+* ---------------------------------------------------------------- open rows
+* Every read opens row 14 and the replica row together while sel is low,
+* so VWL charges both. Each carries sixteen cells and the wiring of an
+* interior row.
+xdrv14   sel  wl14  vwl  vss  wl_driver
+cw_wl14  wl14 vss  {16 * c_wl_inner}
+xdrvr    sel  rwl   vwl  vss  wl_driver
+cw_rwl   rwl  vss  {16 * c_wl_inner}
 
 * Bitlines held at VDD as after precharge
-vbl   blsrc  vss  {vdd}
-rbl   blsrc  bl   100
-rblb  blsrc  blb  100
-xcell00  bl  blb  wl00  vdd  vss  bitcell
-xcell01  bl  blb  wl00  vdd  vss  bitcell
-xcell02  bl  blb  wl00  vdd  vss  bitcell
-xcell03  bl  blb  wl00  vdd  vss  bitcell
-xcell04  bl  blb  wl00  vdd  vss  bitcell
-xcell05  bl  blb  wl00  vdd  vss  bitcell
-xcell06  bl  blb  wl00  vdd  vss  bitcell
-xcell07  bl  blb  wl00  vdd  vss  bitcell
-xcell08  bl  blb  wl00  vdd  vss  bitcell
-xcell09  bl  blb  wl00  vdd  vss  bitcell
-xcell10  bl  blb  wl00  vdd  vss  bitcell
-xcell11  bl  blb  wl00  vdd  vss  bitcell
-xcell12  bl  blb  wl00  vdd  vss  bitcell
-xcell13  bl  blb  wl00  vdd  vss  bitcell
-xcell14  bl  blb  wl00  vdd  vss  bitcell
-xcell15  bl  blb  wl00  vdd  vss  bitcell
+vbl    blsrc  vss  {vdd}
+rbl    blsrc  bl   100
+rblb   blsrc  blb  100
+rrbl   blsrc  rbl  100
+rrblb  blsrc  rblb 100
+
+* ---------------------------------------------------------------- read row cells
+xcell00  bl   blb   wl14  vdd  vss  bitcell
+xcell01  bl   blb   wl14  vdd  vss  bitcell
+xcell02  bl   blb   wl14  vdd  vss  bitcell
+xcell03  bl   blb   wl14  vdd  vss  bitcell
+xcell04  bl   blb   wl14  vdd  vss  bitcell
+xcell05  bl   blb   wl14  vdd  vss  bitcell
+xcell06  bl   blb   wl14  vdd  vss  bitcell
+xcell07  bl   blb   wl14  vdd  vss  bitcell
+xcell08  bl   blb   wl14  vdd  vss  bitcell
+xcell09  bl   blb   wl14  vdd  vss  bitcell
+xcell10  bl   blb   wl14  vdd  vss  bitcell
+xcell11  bl   blb   wl14  vdd  vss  bitcell
+xcell12  bl   blb   wl14  vdd  vss  bitcell
+xcell13  bl   blb   wl14  vdd  vss  bitcell
+xcell14  bl   blb   wl14  vdd  vss  bitcell
+xcell15  bl   blb   wl14  vdd  vss  bitcell
+
+* ---------------------------------------------------------------- replica row cells
+xrcell00 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell01 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell02 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell03 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell04 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell05 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell06 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell07 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell08 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell09 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell10 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell11 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell12 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell13 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell14 rbl  rblb  rwl   vdd  vss  replica_cell
+xrcell15 rbl  rblb  rwl   vdd  vss  replica_cell
 .ends wlgen_load
