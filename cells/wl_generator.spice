@@ -121,21 +121,33 @@ xoff    o1   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p p
 * The Miller capacitor is lifted off the rail in standby and its lower plate
 * held at VDD. It then wakes with almost no charge to move, instead of the
 * full supply that the tail current would have to slew.
-xcc     o1   cc   cap_cmim w=24u l=28u                                                          ; 672 um2, 65 degrees at fast with the 4608 um2 reservoir
-xccsw   cc   pdx  vwl  vdd  sg13_lv_pmos w=1u l=0.2u       as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; also the nulling resistor
+xcc     o1   cc   cap_cmim w=50.2u l=24u                                                        ; 1205 um2, 64.5 degrees at fast with the MOS reservoir
+xccsw   cc   pdx  vwl  vdd  sg13_lv_pmos w=0.3u l=0.2u     as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; also the nulling resistor, narrow for 3.7 more degrees at fast
 xccpre  cc   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xwclamp vwl  pdx  vss  vss  sg13_lv_nmos w=1u l=0.13u      as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; rail to VSS in standby
 
 * ---------------------------------------------------------------- reservoir
-* 4608 um2, 6.2 pF at the low cap corner. The drawn column puts about 50 fF
-* on a row with its driver, and the fast corner sets the size, because the
-* rail is highest there: 2880 um2 drooped 15.4 mV at fast.
-xres1   vwl  vss  cap_cmim w=24u l=24u
+* Each read charges two rows from VWL, the read row and the replica row,
+* and the fast corner sets the size, because the rail is highest there.
+* With 4608 um2 of MIM alone, wlgen_droop read 20.5 mV at typical and
+* 25.9 mV at fast. NMOS gate under the plates gives about eight times the
+* MIM's capacitance for its area, so one MIM unit makes room for the larger
+* Miller capacitor.
+xres1   vwl  vss  cap_cmim w=24u l=24u                                                          ; 4032 um2, 5.4 pF at the low cap corner
 xres2   vwl  vss  cap_cmim w=24u l=24u
 xres3   vwl  vss  cap_cmim w=24u l=24u
 xres4   vwl  vss  cap_cmim w=24u l=24u
 xres5   vwl  vss  cap_cmim w=24u l=24u
 xres6   vwl  vss  cap_cmim w=24u l=24u
 xres7   vwl  vss  cap_cmim w=24u l=24u
-xres8   vwl  vss  cap_cmim w=24u l=24u
+
+* Ten fingers of 8.7 by 2 um each, two devices under each plate of the
+* middle row. The gate leaks about 2.1 uA from the rail at fast, 85 C, and
+* nothing in standby, where VWL is clamped to VSS.
+xmres1  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u  ; 1044 um2 in all, 8.8 mV of droop at fast
+xmres2  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
+xmres3  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
+xmres4  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
+xmres5  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
+xmres6  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
 .ends wl_generator

@@ -333,7 +333,7 @@ pmos(34.6, 2.0, 0.5, ["vdd", "mir"], ["mir"])                              # xm3
 pmos(36.4, 2.0, 0.5, ["vdd", "o1"], ["mir"])                               # xm4
 pmos(38.2, 0.5, 0.13, ["vdd", "o1"], ["pdb"])                              # xoff
 pmos(39.6, 0.5, 0.13, ["vdd", "cc"], ["pdb"])                              # xccpre
-pmos(41.0, 1.0, 0.2, ["cc", "vwl"], ["pdx"])                               # xccsw
+pmos(41.0, 0.3, 0.2, ["cc", "vwl"], ["pdx"])                               # xccsw
 pmos(42.6, 40.0, 0.5, ["vdd", "vwl"] * 4 + ["vdd"], ["o1"] * 8)            # xmout
 ntap(50.8, P_Y, psd)
 rect("nwell", -2.2, P_Y - 5.45, 52.2, P_Y + 0.55)
@@ -430,25 +430,23 @@ link("vss", 53.8, [ngate, nsd], ends=[STRIP_Y + 0.39])
 stack(53.8, STRIP_Y + 0.39, 1, 3)
 
 # ---------------------------------------------------------------- capacitors
-# Eight equal 24 um reservoir units (xres1 to xres8) and the 24 by 28 um
-# Miller capacitor (xcc) on a 26.2 um grid. The Miller capacitor sits in the
-# top row and runs 2.4 um above it. Top plates on TopMetal1, bottom plates
-# on Metal5.
+# Seven equal 24 um reservoir units (xres1 to xres7) on a 26.2 um grid, and
+# the 50.2 by 24 um Miller capacitor (xcc) across the first two slots of the
+# top row. Top plates on TopMetal1, bottom plates on Metal5.
 def slot(column, row):
     return CAP_X + column * CAP_PITCH, row * CAP_PITCH
 
 
-RESERVOIR = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 2), (2, 0), (2, 1), (2, 2)]
+RESERVOIR = [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1), (2, 2)]
 for column, row in RESERVOIR:
     x, y = slot(column, row)
     pcell("cmim", x + 0.6, y + 0.6, w="24u", l="24u")
 miller_x, miller_y = slot(0, 2)
-pcell("cmim", miller_x + 0.6, miller_y + 0.6, w="24u", l="28u")
+pcell("cmim", miller_x + 0.6, miller_y + 0.6, w="50.2u", l="24u")
 
 for (column, row), (other_column, other_row) in (((0, 0), (0, 1)), ((0, 0), (1, 0)), ((0, 1), (1, 1)),
-                                                  ((1, 0), (1, 1)), ((1, 1), (1, 2)), ((1, 0), (2, 0)),
-                                                  ((1, 1), (2, 1)), ((1, 2), (2, 2)), ((2, 0), (2, 1)),
-                                                  ((2, 1), (2, 2))):
+                                                  ((1, 0), (1, 1)), ((1, 0), (2, 0)), ((1, 1), (2, 1)),
+                                                  ((2, 0), (2, 1)), ((2, 1), (2, 2))):
     x, y = slot(column, row)
     if other_row > row:
         rect("metal5", x + 10.1, y + 24.9, x + 15.1, y + 26.5)
@@ -472,6 +470,45 @@ stack(53.2, VWL_FEED_Y, 3, 4)
 rect("metal4", 53.2 - PAD / 2, VWL_FEED_Y - PAD / 2, feed_x, VWL_FEED_Y + PAD / 2)
 top_plate_feed(feed_x, VWL_FEED_Y, 4)
 rect("topmetal1", feed_x, VWL_FEED_Y - 1.0, CAP_X + 2.0, VWL_FEED_Y + 1.0)
+
+# ---------------------------------------------------------------- MOS reservoir
+# Under each plate of the middle row, two ten-finger NMOS (xmres1 to xmres6)
+# face each other with their gates on one Metal1 bar, which lies on the
+# Metal4 rail from the VWL feed. Sources and drains run out to tie strips
+# above and below, and the strips rise to the Metal5 bottom plate (VSS).
+RES_FINGER = 8.7
+RES_LENGTH = 2.0
+RES_WIDTH = 24.1      # Activ of ten fingers
+TIE_GAP = 0.5         # tie Activ to device Activ
+TIE_HEIGHT = 0.78
+
+# The facing rows of gate contacts stand 0.22 um apart for Cnt.b, so a poly
+# bridge joins each pair of heads across the gap.
+rail_bottom, rail_top = VWL_FEED_Y - 0.52, VWL_FEED_Y + 0.52
+for column in range(3):
+    x, _ = slot(column, 1)
+    left = x + 12.6 - RES_WIDTH / 2
+    lower = mos("nmos", left, rail_bottom - RES_FINGER, 10 * RES_FINGER, RES_LENGTH,
+                [None] * 11, [None] * 10, +1, None, None)
+    upper = mos("nmos", left, rail_top, 10 * RES_FINGER, RES_LENGTH, [None] * 11, [None] * 10, -1, None, None)
+
+    heads = [centre for centre, _ in lower["heads"]]
+    for centre in heads:
+        rect("poly", centre - RES_LENGTH / 2, rail_bottom, centre + RES_LENGTH / 2, rail_top)
+    for metal in ("metal1", "metal2", "metal3"):
+        rect(metal, heads[0] - 0.13, rail_bottom + 0.20, heads[-1] + 0.13, rail_top - 0.20)
+    for a, b in zip(heads, heads[1:]):
+        stack((a + b) / 2, VWL_FEED_Y, 1, 4)
+
+    for device, edge, tie_y in ((lower, lower["bottom"], lower["bottom"] - TIE_GAP - TIE_HEIGHT),
+                                (upper, upper["top"], upper["top"] + TIE_GAP)):
+        pcell("ptap1", left, tie_y, w=f"{RES_WIDTH}u", l=f"{TIE_HEIGHT}u")
+        for cx in device["stripes"]:
+            rect("metal1", cx - STRIPE / 2, edge, cx + STRIPE / 2, tie_y + TIE_HEIGHT / 2)
+        for a, b in zip(heads[1::3], heads[2::3]):
+            stack((a + b) / 2, tie_y + TIE_HEIGHT / 2, 1, 5)
+
+rect("metal4", feed_x - PAD / 2, VWL_FEED_Y - 0.5, heads[-1] + 0.5, VWL_FEED_Y + 0.5)
 
 # Ground: the substrate tie strip runs on under a stack to the lower left plate
 ground_x = CAP_X - 1.2
