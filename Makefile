@@ -60,7 +60,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COLUMN_LAYOUTS := build/gds/column.gds build/gds/replica_column.gds
 LAYOUTS := $(sort $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)) $(COLUMN_LAYOUTS))
 
-layout: $(LAYOUTS) build/extracted/column.spice
+EXTRACTIONS := build/extracted/column.spice build/extracted/replica_column.spice
+
+layout: $(LAYOUTS) $(EXTRACTIONS)
 
 # The kit's PCell library writes a fixed file name in the temporary folder, so
 # two layout builds at once (two planted faults) each get a folder of their own.
@@ -74,11 +76,12 @@ $(COLUMN_LAYOUTS) &: layout/column.py
 	TMPDIR=$(abspath build/tmp/column) $(KLAYOUT) -r $<
 	@for gds in $(COLUMN_LAYOUTS); do test -s $$gds || { echo "layout: $< wrote no $$gds" >&2; exit 1; }; done
 
-# The column's capacitance-only extraction, against which the array loads
-# typed in benches/lib/array_loads.spice are compared (tests/test_array_loads.py)
-build/extracted/column.spice: build/gds/column.gds
-	signoff extract signoff/column.toml column
-	@test -s $@ || { echo "layout: no extraction of the column" >&2; exit 1; }
+# The capacitance-only extractions of both columns, against which the array
+# loads typed in benches/lib/array_loads.spice are compared
+# (tests/test_array_loads.py)
+$(EXTRACTIONS) &: $(COLUMN_LAYOUTS)
+	signoff extract signoff/column.toml column replica_column
+	@for netlist in $(EXTRACTIONS); do test -s $$netlist || { echo "layout: no $$netlist" >&2; exit 1; }; done
 
 # ---------------------------------------------------------------- benches
 # The whole-macro decks are typed out by their generator and committed.

@@ -33,9 +33,9 @@ cw_sae   sae    vss {c_phase_route}
 cw_wden  wden   vss {c_phase_route}
 cw_wlen  wlen_n vss 4f
 
-* The replica row crosses the array like a real row. Until the array is
-* drawn as one, its wire is taken as sixteen columns of the heaviest row's.
-cw_rwl   rwl    vss {16 * c_wl_inner}
+* The replica row's route across the array to the replica column, held so
+* that the row carries the heaviest row's wiring (array_loads.spice)
+cw_rwl   rwl    vss {c_rwl_route}
 
 * ---------------------------------------------------------------- decoder
 xdecoder a0 a1 a2 a3 latch wlen_n read_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------
 * Every cell sits on the replica row, so RBL falls sixteen times as fast as
 * a bitline read by one cell. Its load copies the drawn bitline's: the
-* same sixteen access junctions and wire, the precharge, the sense input
-* pair's gate and the write driver's junctions. The trip inverter's gate
-* (sense_timer) stands in for the second input of the pair.
+* same sixteen access junctions and wire, the precharge and the write
+* driver's junctions, while the trip inverter's gates (sense_timer) stand in
+* for the sense input pair's. A copy of the pair's gate with its channel
+* held on at VSS made RBL 36 % heavier than BL in an AC run at slow.
 .subckt replica_column rwl pre_n rbl vdd vss
 
 * ---------------------------------------------------------------- cells
@@ -31,7 +32,6 @@ xprecharge rbl rblb pre_n vdd precharge
 
 * ---------------------------------------------------------------- bitline load
 * Copies of the devices that the column hangs on BL, held off
-xin    vss  rbl  vss  vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=6.72u  $ sense input pair
 xpull  rbl  vss  vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.29p ad=0.51p ps=3.38u pd=3.68u         $ write pull-down
 xrest  rbl  vdd  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u         $ write restore
 .ends replica_column

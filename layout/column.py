@@ -678,14 +678,9 @@ def replica_pulldown(y):
     box("metal2", -GROUND[0], SENSE_Y - 1.2, -(DATA_X - 0.1), SENSE_Y - 1.0)
 
 
-def replica_input(y):
-    row([("nmos", 4.0, 0.13, -1.02, 2)], y)
-    for x in (-0.765, -0.255):
-        gate_contact(x, 0.13, y + 1.0, 1)
-    box("metal1", -0.175, y + 1.22, -2.045, y + 1.48)
-    via1_on(-1.9, y + 1.35, "x")
-    for x in (-1.02, -0.51, 0.0):
-        column_m1(x, y - 1.22, y - 1.0)
+def replica_tie(y):
+    """Substrate tie where the column's sense input pair sits. The trip
+    inverter's gates on RBL stand in for the pair's, so no device is drawn."""
     box("metal1", -GROUND[1], y - 1.48, 0.08, y - 1.22)
     ground_tap(y - 1.35, (-1,))
 
@@ -735,7 +730,7 @@ precharge(array_top)
 replica_restore()
 replica_pulldown(pulldown_y)
 ground_tap(pulldown_y - 0.8)
-replica_input(SENSE_Y)
+replica_tie(SENSE_Y)
 
 # long lines
 for side in (-1, 1):

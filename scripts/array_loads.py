@@ -3,9 +3,10 @@
 # array_loads.py  typed array loads against the drawn column
 # ------------------------------------------------------------------------
 """Compare the wiring typed in benches/lib/array_loads.spice with the
-capacitance-only extraction of the drawn column and its cell width.
+capacitance-only extractions of the drawn column and replica column and the
+column's cell width.
 
-    python3 scripts/array_loads.py [PARAMS] [EXTRACTED] [GDS]
+    python3 scripts/array_loads.py [PARAMS] [EXTRACTED_FOLDER] [GDS]
 
 Prints each figure beside the extraction's, and exits 1 on a difference
 over TOLERANCE or on any input that cannot be read.
@@ -20,23 +21,25 @@ sys.path.insert(0, str(ROOT / "model"))
 from bitline import ModelError, spice_number, wire_capacitance  # noqa: E402
 
 PARAMS = ROOT / "benches/lib/array_loads.spice"
-EXTRACTED = ROOT / "build/extracted/column.spice"
+EXTRACTED = ROOT / "build/extracted"
 GDS = ROOT / "build/gds/column.gds"
 TOLERANCE = 0.10
 CELL = "column"
 WORDS = 16
 
 # ---------------------------------------------------------------- parameter to nets
-# A parameter stands for every net listed, each within the tolerance.
+# A parameter stands for every net listed in its cell, each within the
+# tolerance.
 NETS = {
-    "c_wl_inner": [f"wl{row}" for row in range(1, WORDS - 1)],
-    "c_wl_edge": ["wl0", f"wl{WORDS - 1}"],
-    "c_bl_wire": ["bl"],
-    "c_blb_wire": ["blb"],
-    "c_sae_column": ["sae"],
-    "c_pre_column": ["pre_n"],
-    "c_wden_column": ["wden"],
-    "c_latch_column": ["latch"],
+    "c_wl_inner": (CELL, [f"wl{row}" for row in range(1, WORDS - 1)]),
+    "c_wl_edge": (CELL, ["wl0", f"wl{WORDS - 1}"]),
+    "c_bl_wire": (CELL, ["bl"]),
+    "c_blb_wire": (CELL, ["blb"]),
+    "c_sae_column": (CELL, ["sae"]),
+    "c_pre_column": (CELL, ["pre_n"]),
+    "c_wden_column": (CELL, ["wden"]),
+    "c_latch_column": (CELL, ["latch"]),
+    "c_rwl_replica": ("replica_column", ["rwl"]),
 }
 WIDTH = "column_pitch"
 
@@ -78,8 +81,11 @@ def cell_width(gds):
     return tops[0].dbbox().width()
 
 
-def compare(params, netlist, width=None):
-    """Rows of (parameter, net, typed, extracted, relative error), every marked parameter covered."""
+def compare(params, netlists, width=None):
+    """Rows of (parameter, net, typed, extracted, relative error), every marked parameter covered.
+
+    netlists maps each cell to its extracted netlist text.
+    """
     unknown = sorted(set(params) - set(NETS) - {WIDTH})
     if unknown:
         raise LoadError(f"no extracted net is known for {', '.join(unknown)}")
@@ -87,18 +93,31 @@ def compare(params, netlist, width=None):
     if missing:
         raise LoadError(f"not typed: {', '.join(missing)}")
     rows = []
-    for name, nets in NETS.items():
+    for name, (cell, nets) in NETS.items():
+        if cell not in netlists:
+            raise LoadError(f"{name}: no extraction of {cell}")
         for net in nets:
             try:
-                extracted = wire_capacitance(netlist, CELL, net)
+                extracted = wire_capacitance(netlists[cell], cell, net)
             except ModelError as error:
-                raise LoadError(f"{net}: {error}") from None
+                raise LoadError(f"{cell} {net}: {error}") from None
             rows.append((name, net, params[name], extracted, abs(params[name] - extracted) / extracted))
     if WIDTH in params:
         if width is None:
             raise LoadError(f"{WIDTH} is typed but no layout width was given")
         rows.append((WIDTH, "cell width", params[WIDTH], width, abs(params[WIDTH] - width) / width))
     return rows
+
+
+def read_extractions(folder):
+    """Extracted netlist text of every cell that a parameter names, from folder/CELL.spice."""
+    texts = {}
+    for cell in sorted({cell for cell, _ in NETS.values()}):
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise LoadError(f"{path}: no extraction; run make build")
+        texts[cell] = path.read_text()
+    return texts
 
 
 def heaviest_rows(netlist, share=0.01):
@@ -109,19 +128,17 @@ def heaviest_rows(netlist, share=0.01):
 
 
 def main(argv):
-    params_path, extracted_path, gds = (list(map(Path, argv)) + [PARAMS, EXTRACTED, GDS][len(argv):])[:3]
+    params_path, extracted, gds = (list(map(Path, argv)) + [PARAMS, EXTRACTED, GDS][len(argv):])[:3]
     try:
-        if not extracted_path.is_file():
-            raise LoadError(f"{extracted_path}: no extraction; run make build")
         params = extraction_params(params_path.read_text())
-        rows = compare(params, extracted_path.read_text(), cell_width(gds))
+        rows = compare(params, read_extractions(extracted), cell_width(gds))
     except (LoadError, OSError) as error:
         print(f"array_loads: {error}", file=sys.stderr)
         return 1
     worst = 0.0
-    for name, net, typed, extracted, error in rows:
+    for name, net, typed, extracted_value, error in rows:
         scale = 1 if name == WIDTH else 1e15
-        print(f"{name:16s} {net:12s} typed {typed * scale:8.3f}  extracted {extracted * scale:8.3f}  {error:6.1%}")
+        print(f"{name:16s} {net:12s} typed {typed * scale:8.3f}  extracted {extracted_value * scale:8.3f}  {error:6.1%}")
         worst = max(worst, error)
     print(f"array_loads_worst_error_pct = {worst * 100:.2f}")
     return 0 if worst <= TOLERANCE else 1

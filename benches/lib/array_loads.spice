@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------
 * Benches that stand in for the other columns take their wiring from these
 * parameters. tests/test_array_loads.py compares every figure marked
-* "extraction" with build/extracted/column.spice (the capacitance-only
-* extraction of build/gds/column.gds, `signoff extract signoff/column.toml
-* column`, which `make build` runs) and fails on a difference over 10 %.
-* Each figure is the sum of every capacitor on the net in one column.
+* "extraction" with build/extracted/CELL.spice (the capacitance-only
+* extractions of the drawn column and replica column, `signoff extract
+* signoff/column.toml column replica_column`, which `make build` runs) and
+* fails on a difference over 10 %. Each figure is the sum of every
+* capacitor on the net in one cell.
 
 * ---------------------------------------------------------------- one column, extraction
 .param c_wl_inner   = 2.81f     $ extraction: wl1 to wl14, two neighbouring rows
@@ -22,6 +23,13 @@
 * Charge of the two access gates of one cell as a row rises to 0.9 V at
 * slow, taken as a capacitance where a row's cells are not simulated
 .param c_wl_gates   = 0.75f
+
+* ---------------------------------------------------------------- replica row
+* The replica row carries the heaviest row's wiring: its sixteen cells'
+* wordlines in the replica column, and a route across the array held to the
+* rest. Until the array is drawn as one, the route is that difference.
+.param c_rwl_replica = 37.07f   $ extraction: replica_column rwl
+.param c_rwl_route   = {16 * c_wl_inner - c_rwl_replica}
 
 * ---------------------------------------------------------------- between columns
 * The phase lines leave each column as a pin on Metal1 and are joined across
