@@ -102,12 +102,14 @@ xq3_nb  q3_m    a2_t    vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 * selected row, the VDDP inverter pulls wlb low, and the driver on VWL
 * raises the wordline. NOR PMOS 1.2 um for a 50 ps rise through the stack,
 * NMOS minimum. Inverter NMOS 1.2 um pulls the 5 um driver gate down fast.
+* The NMOS on WLEN_N is twice the others, because it alone closes the read
+* row when SAE rises, and the bitlines fall until it does.
 xr0_p1  r0_s1   p0_n    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.120p ps=1.58u pd=0.20u
 xr0_p2  r0_s2   q0_n    r0_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.120p ps=0.20u pd=0.20u
 xr0_p3  row0    wlen_n  r0_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr0_n1  row0    p0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr0_n2  row0    q0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr0_n3  row0    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr0_n3  row0    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr0_ip  wlb0    row0    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr0_in  wlb0    row0    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv0   wlb0    wl0     vwl     vss  wl_driver
@@ -117,7 +119,7 @@ xr1_p2  r1_s2   q0_n    r1_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr1_p3  row1    wlen_n  r1_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr1_n1  row1    p1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr1_n2  row1    q0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr1_n3  row1    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr1_n3  row1    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr1_ip  wlb1    row1    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr1_in  wlb1    row1    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv1   wlb1    wl1     vwl     vss  wl_driver
@@ -127,7 +129,7 @@ xr2_p2  r2_s2   q0_n    r2_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr2_p3  row2    wlen_n  r2_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr2_n1  row2    p2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr2_n2  row2    q0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr2_n3  row2    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr2_n3  row2    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr2_ip  wlb2    row2    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr2_in  wlb2    row2    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv2   wlb2    wl2     vwl     vss  wl_driver
@@ -137,7 +139,7 @@ xr3_p2  r3_s2   q0_n    r3_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr3_p3  row3    wlen_n  r3_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr3_n1  row3    p3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr3_n2  row3    q0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr3_n3  row3    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr3_n3  row3    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr3_ip  wlb3    row3    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr3_in  wlb3    row3    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv3   wlb3    wl3     vwl     vss  wl_driver
@@ -147,7 +149,7 @@ xr4_p2  r4_s2   q1_n    r4_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr4_p3  row4    wlen_n  r4_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr4_n1  row4    p0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr4_n2  row4    q1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr4_n3  row4    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr4_n3  row4    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr4_ip  wlb4    row4    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr4_in  wlb4    row4    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv4   wlb4    wl4     vwl     vss  wl_driver
@@ -157,7 +159,7 @@ xr5_p2  r5_s2   q1_n    r5_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr5_p3  row5    wlen_n  r5_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr5_n1  row5    p1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr5_n2  row5    q1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr5_n3  row5    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr5_n3  row5    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr5_ip  wlb5    row5    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr5_in  wlb5    row5    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv5   wlb5    wl5     vwl     vss  wl_driver
@@ -167,7 +169,7 @@ xr6_p2  r6_s2   q1_n    r6_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr6_p3  row6    wlen_n  r6_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr6_n1  row6    p2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr6_n2  row6    q1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr6_n3  row6    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr6_n3  row6    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr6_ip  wlb6    row6    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr6_in  wlb6    row6    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv6   wlb6    wl6     vwl     vss  wl_driver
@@ -177,7 +179,7 @@ xr7_p2  r7_s2   q1_n    r7_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr7_p3  row7    wlen_n  r7_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr7_n1  row7    p3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr7_n2  row7    q1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr7_n3  row7    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr7_n3  row7    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr7_ip  wlb7    row7    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr7_in  wlb7    row7    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv7   wlb7    wl7     vwl     vss  wl_driver
@@ -187,7 +189,7 @@ xr8_p2  r8_s2   q2_n    r8_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr8_p3  row8    wlen_n  r8_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr8_n1  row8    p0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr8_n2  row8    q2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr8_n3  row8    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr8_n3  row8    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr8_ip  wlb8    row8    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr8_in  wlb8    row8    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv8   wlb8    wl8     vwl     vss  wl_driver
@@ -197,7 +199,7 @@ xr9_p2  r9_s2   q2_n    r9_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr9_p3  row9    wlen_n  r9_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr9_n1  row9    p1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr9_n2  row9    q2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr9_n3  row9    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr9_n3  row9    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr9_ip  wlb9    row9    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr9_in  wlb9    row9    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv9   wlb9    wl9     vwl     vss  wl_driver
@@ -207,7 +209,7 @@ xr10_p2 r10_s2  q2_n    r10_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr10_p3 row10   wlen_n  r10_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr10_n1 row10   p2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr10_n2 row10   q2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr10_n3 row10   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr10_n3 row10   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr10_ip wlb10   row10   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr10_in wlb10   row10   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv10  wlb10   wl10    vwl     vss  wl_driver
@@ -217,7 +219,7 @@ xr11_p2 r11_s2  q2_n    r11_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr11_p3 row11   wlen_n  r11_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr11_n1 row11   p3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr11_n2 row11   q2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr11_n3 row11   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr11_n3 row11   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr11_ip wlb11   row11   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr11_in wlb11   row11   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv11  wlb11   wl11    vwl     vss  wl_driver
@@ -227,7 +229,7 @@ xr12_p2 r12_s2  q3_n    r12_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr12_p3 row12   wlen_n  r12_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr12_n1 row12   p0_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr12_n2 row12   q3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr12_n3 row12   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr12_n3 row12   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr12_ip wlb12   row12   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr12_in wlb12   row12   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv12  wlb12   wl12    vwl     vss  wl_driver
@@ -237,7 +239,7 @@ xr13_p2 r13_s2  q3_n    r13_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr13_p3 row13   wlen_n  r13_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr13_n1 row13   p1_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr13_n2 row13   q3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr13_n3 row13   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr13_n3 row13   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr13_ip wlb13   row13   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr13_in wlb13   row13   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv13  wlb13   wl13    vwl     vss  wl_driver
@@ -247,7 +249,7 @@ xr14_p2 r14_s2  q3_n    r14_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr14_p3 row14   wlen_n  r14_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr14_n1 row14   p2_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr14_n2 row14   q3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr14_n3 row14   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr14_n3 row14   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr14_ip wlb14   row14   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr14_in wlb14   row14   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv14  wlb14   wl14    vwl     vss  wl_driver
@@ -257,7 +259,7 @@ xr15_p2 r15_s2  q3_n    r15_s1  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xr15_p3 row15   wlen_n  r15_s2  vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xr15_n1 row15   p3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xr15_n2 row15   q3_n    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xr15_n3 row15   wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xr15_n3 row15   wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xr15_ip wlb15   row15   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xr15_in wlb15   row15   vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrv15  wlb15   wl15    vwl     vss  wl_driver
@@ -271,7 +273,7 @@ xrr_p2  rr_s2   read_n  rr_s1   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.
 xrr_p3  rrow    wlen_n  rr_s2   vddp sg13_lv_pmos w=1.2u l=0.13u as=0.120p ad=0.408p ps=0.20u pd=3.08u
 xrr_n1  rrow    vss     vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
 xrr_n2  rrow    read_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xrr_n3  rrow    wlen_n  vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
+xrr_n3  rrow    wlen_n  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xrr_ip  rwlb    rrow    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xrr_in  rwlb    rrow    vss     vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
 xdrvr   rwlb    rwl     vwl     vss  wl_driver
