@@ -113,6 +113,21 @@ models.
    phase margin is 64.9 degrees at fast, and the rail settles in 493 ns at
    slow against 376 ns.
 
+2.11 Two rows a read
+   With the replica row opening beside the read row, wlgen_droop read
+   20.5 mV at typical and 25.9 mV at fast against the plan's 10 mV. 1,044 um2
+   of thin-oxide NMOS gate on VWL beneath the middle plates, a Miller
+   capacitor of 1,205 um2 in the slot of one MIM unit and a nulling switch
+   of 0.3 um in place of 1 um bring it to 7.7 and 8.8 mV on the extracted
+   generator, with at least 64.5 degrees of phase margin over the five
+   corners and 861 ns of start-up at slow. The Miller capacitor grown alone
+   to 1,406 um2 had left 926 ns, because the last 0.2 V of the wake-up slews
+   at the 1 uA tail current into it. The kit's DRC deck has no rule that
+   ties cap_cmim to the layers beneath Metal5, and the block kept its size.
+   The NMOS gate leaks 2.1 uA at fast, so the generator now draws 26.6 uA
+   there against the plan's 25 uA; it costs nothing in standby, where VWL is
+   clamped to VSS.
+
 3. Decoder, logic and power switch
 ==================================
 
@@ -481,3 +496,52 @@ models.
    fault copies built their layouts at the same time, so one KLayout found
    the file gone. Each layout build now gets a temporary folder of its own
    under build/tmp/, and two copies built side by side without error.
+
+6.7 A layout fault that stopped at the extraction
+   The first faults check after the column's extraction joined `make
+   layout` (note 5.5) did not catch sense_input_via_missing: the extraction
+   refuses a layout that fails LVS, so the fault's `make -B layout` exited
+   with an error, and signoff counts a failed fault build as no catch. That
+   fault now rebuilds the layouts alone (`make -B build/gds/column.gds`),
+   and its LVS failure is caught again.
+
+6.8 Minimum rules in the new Q stage and replica column
+   DRC of the column with the sense amplifier's Q stage found pSD.b
+   (0.08 um between the reset row's pSD and the Q stage's), M2.d (a Q
+   landing of 0.132 um2), NW.b and NBL.b (the N-well tap 0.01 um from the Q
+   stage's PMOS, then its well 0.27 um from the latch's and the generated
+   buried layer 1.38 um from the tap's own) and, in the replica column,
+   M1.b at a gate contact. One pSD box, a taller landing, one N-well from
+   the latch over the moved tap and one Metal1 box cleared them. In the
+   generator's MOS reservoir, the facing gate contacts of two devices sat
+   0.14 um apart (Cnt.b, 30 places) and moved to 0.22 um with a poly bridge
+   between each pair.
+
+
+7. Self-timed read
+==================
+
+7.1 Wide single fingers in the sense timer
+   The first SAE driver was one PMOS finger of 60 um, and SAE rose in
+   265 ps (10 to 90 %) into its 241 fF at slow. The kit's PSP model gives a
+   60 um finger 1.49 mA at slow against 6.16 mA for ten fingers of 6 um, so
+   every wide device of the timer is fingered at 2 um, and the edge became
+   105 ps.
+
+7.2 Replica bitline heavier than the bitline
+   The first drawn replica column carried a copy of the sense input pair's
+   gate with its source and drain at VSS. Its channel is then held on,
+   where the pair's own sits near threshold in reset, and the AC run of
+   model_bitline at slow gave the replica bitline 22.2 fF against 16.3 fF
+   for BL. SAE came 40 ps late, and the model, which took the extracted
+   read's split at that later SAE, was 24.6 % off. The copy is gone and the
+   trip inverter's gates stand in for the pair's: the replica bitline reads
+   15.9 fF and the model 9.9 % at slow.
+
+7.3 Replica row counted twice
+   column_split put the replica row 36 ps behind the read row at slow. The
+   replica column's sixteen cells already carry 37.1 fF of wordline wiring
+   (its extraction), and the periphery added sixteen columns of row wiring
+   on top as the route across the array. The route is now held to the
+   heaviest row's wiring less the replica column's own (benches/lib/
+   array_loads.spice), and the skew read 4 ps.
