@@ -498,11 +498,11 @@ models.
    under build/tmp/, and two copies built side by side without error.
 
 6.7 A layout fault that stopped at the extraction
-   The first faults check after the column's extraction joined `make
-   layout` (note 5.5) did not catch sense_input_via_missing: the extraction
-   refuses a layout that fails LVS, so the fault's `make -B layout` exited
+   The first faults check after the column's extraction joined ``make
+   layout`` (note 5.5) did not catch sense_input_via_missing: the extraction
+   refuses a layout that fails LVS, so the fault's ``make -B layout`` exited
    with an error, and signoff counts a failed fault build as no catch. That
-   fault now rebuilds the layouts alone (`make -B build/gds/column.gds`),
+   fault now rebuilds the layouts alone (``make -B build/gds/column.gds``),
    and its LVS failure is caught again.
 
 6.8 Minimum rules in the new Q stage and replica column
