@@ -40,7 +40,8 @@ module sequencer_tb;
     // ---------------------------------------------------------------- reference model
     // Written from the phase table and the pin rules. A step runs from one
     // rising edge to the next, and step 7 ends in idle unless a request is
-    // accepted at its closing edge.
+    // accepted at its closing edge. The write latch is open at idle and in
+    // step 7 and cleared in reset, so SAE_EN follows WE there.
     int step = IDLE;
     bit cycle_write;
     bit clock_low;
@@ -57,9 +58,11 @@ module sequencer_tb;
 
         latch_e  = !in_steps(0, 4);
         pre_n_e  = in_steps(0, 4);
-        wlen_e   = in_steps(1, 2);
-        sae_en_e = !cycle_write && in_steps(0, 3);
+        wlen_e   = cycle_write ? in_steps(1, 2) : in_steps(0, 2);
+        sae_en_e = !cycle_write && in_steps(0, 2);
         wden_e   = cycle_write && in_steps(1, 3);
+        if (model_reset)                    sae_en_e = 1'b1;
+        else if (step == IDLE || step == 7) sae_en_e = !we;
         return {latch_e, pre_n_e, wlen_e, sae_en_e, wden_e, model_ready};
     endfunction
 

@@ -15,9 +15,21 @@ module clock_and (
     assign X = A & B;
 endmodule
 
+// ---------------------------------------------------------------- wordline NOR
+// Retyped to the kit's sg13g2_nor3_2, so that a read's wordline opens one
+// gate after the flop of s3.
+module wordline_nor (
+    input  logic A,
+    input  logic B,
+    input  logic C,
+    output logic Y
+);
+    assign Y = ~(A | B | C);
+endmodule
+
 // ---------------------------------------------------------------- phase NOR
-// Retyped to the kit's sg13g2_nor2_2, so that the counter bits that open
-// and close the wordline pass one gate only.
+// Retyped to the kit's sg13g2_nor2_2, so that the constraints can check
+// the write flag at its pins.
 module phase_nor (
     input  logic A,
     input  logic B,
@@ -26,10 +38,10 @@ module phase_nor (
     assign Y = ~(A | B);
 endmodule
 
-// ---------------------------------------------------------------- window NOR
-// Retyped to the kit's sg13g2_nor2b_2, so that the constraints can check
-// the write flag against s3 at its pins.
-module window_nor (
+// ---------------------------------------------------------------- hold NOR
+// Retyped to the kit's sg13g2_nor2b_1, so that s2 reaches the wordline NOR
+// through one stage and the write flag needs no inverter.
+module hold_nor (
     input  logic A,
     input  logic B_N,
     output logic Y
@@ -96,7 +108,8 @@ module sequencer #(
     logic       wake_match;
     logic       idle, launch, running;
     logic       wake_clk;
-    logic       step2_n;
+    logic       step3_n;
+    logic       write_wait;
 
     assign reset_n = rst_n & ~pd;
 
@@ -115,11 +128,11 @@ module sequencer #(
     // cycles, since its latch and output stage switch at every edge. At
     // idle with CLK running the four flops draw their clock power instead,
     // which stopping CLK or raising PD removes.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) {s3, s1, s0} <= 3'b000;
-        else          {s3, s1, s0} <= {~s0 & running, s2, s1};
+    step_flop step3 (.CLK(clk), .D(~s0 & running), .RESET_B(reset_n), .Q(s3), .Q_N(step3_n));
 
-    step_flop step2 (.CLK(clk), .D(s3), .RESET_B(reset_n), .Q(s2), .Q_N(step2_n));
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {s2, s1, s0} <= 3'b000;
+        else          {s2, s1, s0} <= {s3, s2, s1};
 
     assign step = {s3, s2, s1, s0};
 
@@ -153,20 +166,28 @@ module sequencer #(
     // Phase decode
     // Each phase is one gate on counter bits of which only one moves per
     // step, so no phase can glitch. The write flag changes only at idle,
-    // where s3 is low and every term that uses it is already low.
+    // where s3 and s2 are low and every term but SAE_EN's is already low.
     assign pre_n  = step[3] | step[2];
     assign latch  = ~(step[3] | step[2]);
     assign wden   = step[3] & step[2] & write;
 
     // Wordline enable
-    // WLEN opens as s2 rises and closes as s0 rises, in reads and writes
-    // alike, and a read's row closes earlier in the periphery as SAE rises.
-    // step2_n takes the kit NOR's B input, whose PMOS sits next to the
-    // output, so the opening edge finds the other PMOS already on.
-    phase_nor wordline_gate (.A(step[0]), .B(step2_n), .Y(wlen));
+    // A read's row opens as s3 rises at the launching edge, because its
+    // address has been set up through the transparent latches and its
+    // bitlines were precharged in steps 5 to 7, and precharge lets go at
+    // that same edge. A write's row waits for s2, since the data latch only
+    // closes at the launching edge. Both close as s0 rises, and a read's
+    // row closes earlier in the periphery as SAE rises.
+    // step3_n takes the kit NOR's C input, whose PMOS sits next to the
+    // output, so the read's opening edge finds the other two already on.
+    hold_nor     write_hold    (.A(step[2]), .B_N(write), .Y(write_wait));
+    wordline_nor wordline_gate (.A(step[0]), .B(write_wait), .C(step3_n), .Y(wlen));
 
-    // Sense enable window
-    // Open from the launching edge to the step 4 edge of a read. SAE falls
-    // with it and resets the sense amplifiers, whose latches hold Q.
-    window_nor sense_window (.A(write), .B_N(step[3]), .Y(sae_en));
+    // Sense enable
+    // High at idle and through step 2 of a read. It follows WE while the
+    // counter is idle, and it is the replica row's read flag, so WE must
+    // settle early enough for SAE_EN to lead the read's wordline. SAE falls
+    // with it at the step 3 edge and resets the sense amplifiers, whose
+    // latches hold Q.
+    phase_nor    sense_window  (.A(write), .B(step[0]), .Y(sae_en));
 endmodule

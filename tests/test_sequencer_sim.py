@@ -70,12 +70,27 @@ def test_planted_fault_fails_every_write(tmp_path):
 
 
 def test_sense_window_in_writes_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, ".A(write), .B_N(step[3])", ".A(1'b0), .B_N(step[3])")
+    rtl = changed_rtl(tmp_path, ".A(write), .B(step[0])", ".A(1'b0), .B(step[0])")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_sense_window_low_at_idle_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(write), .B(step[0])", ".A(write), .B(~step[3])")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_read_wordline_waiting_for_step_1_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(step[2]), .B_N(write)", ".A(step[2]), .B_N(1'b1)")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_write_wordline_at_launching_edge_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(step[2]), .B_N(write)", ".A(step[2]), .B_N(1'b0)")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
 def test_wordline_closing_a_step_early_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, ".A(step[0]), .B(step2_n)", ".A(step[1]), .B(step2_n)")
+    rtl = changed_rtl(tmp_path, ".A(step[0]), .B(write_wait)", ".A(step[1]), .B(write_wait)")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
