@@ -39,7 +39,7 @@ def summary(text):
 # ---------------------------------------------------------------- run
 def run(workdir, sources=SOURCES, top=TOP):
     """Compiles the sources into workdir, runs them and returns the figures."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / f"{top}.vvp"
     image.unlink(missing_ok=True)
