@@ -44,14 +44,14 @@ xrn2   rst_mid right   vss     vss  sg13_lv_nmos w=0.30u l=0.13u as=0.10p ad=0.0
 * is the mirror image, so that left and right carry the same devices in the
 * same bias; a Q stage on one side alone shifted the decision by 55 mV at
 * fast. In reset left and right sit at VDDP and every driver is off.
-xqp    q       left    vddp    vddp sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.38p ps=3.36u pd=4.38u  $ Q wire and next stage
-xdp    qd      right   vddp    vddp sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.38p ps=3.36u pd=4.38u
-xlip   left_b  left    vddp    vddp sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xlin   left_b  left    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrip   right_b right   vddp    vddp sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrin   right_b right   vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqn    q       right_b vss     vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn    qd      left_b  vss     vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqp    q       left    vddp    vddp sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.20p ad=0.23p ps=2.56u pd=3.58u  $ Q wire and next stage, sized for power
+xdp    qd      right   vddp    vddp sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.20p ad=0.23p ps=2.56u pd=3.58u
+xlip   left_b  left    vddp    vddp sg13_lv_pmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+xlin   left_b  left    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xrip   right_b right   vddp    vddp sg13_lv_pmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+xrin   right_b right   vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xqn    q       right_b vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xdn    qd      left_b  vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * ---------------------------------------------------------------- keepers
 * Long and narrow, so the Q stage overrides them before the latch turns

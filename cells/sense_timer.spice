@@ -14,13 +14,15 @@ xtp    trip   rbl    vddp   vddp sg13_lv_pmos w=3.0u l=0.13u ng=2 as=0.51p ad=0.
 xtn    trip   rbl    vss    vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- enable
-xep1   sae_n  trip   vddp   vddp sg13_lv_pmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
-xep2   sae_n  sae_en vddp   vddp sg13_lv_pmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
-xen1   sae_n  trip   mid    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.40p ad=0.76p ps=4.40u pd=8.76u  $ drives the SAE driver and the row gate
-xen2   mid    sae_en vss    vss  sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.68p ad=0.40p ps=4.68u pd=4.40u
+xep1   sae_n  trip   vddp   vddp sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.46p ps=3.08u pd=5.56u
+xep2   sae_n  sae_en vddp   vddp sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.46p ps=3.08u pd=5.56u
+xen1   sae_n  trip   mid    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.24p ad=0.46p ps=2.80u pd=5.56u  $ drives the SAE driver and the row gate
+xen2   mid    sae_en vss    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.24p ps=3.08u pd=2.80u
 
 * ---------------------------------------------------------------- SAE driver
-* Sixteen amplifiers and the line across the array, about 240 fF
-xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=32u l=0.13u ng=16 as=5.44p ad=5.44p ps=40.4u pd=40.4u
-xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=12u l=0.13u ng=6  as=2.04p ad=2.04p ps=16.1u pd=16.1u
+* Sixteen amplifiers and the line across the array, about 240 fF. Sized
+* for power, since every read charges the line and the driver's own gates:
+* 32 um and 12 um cost 3.7 uW more at typical.
+xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=20u l=0.13u ng=10 as=3.40p ad=3.40p ps=26.8u pd=26.8u
+xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=8u  l=0.13u ng=4  as=1.36p ad=1.36p ps=11.4u pd=11.4u
 .ends sense_timer
