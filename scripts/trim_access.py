@@ -98,8 +98,8 @@ def access_ns(to_target_ns, wordline_shift_ns=0.0):
 # ------------------------------------------------------------------------
 def timing_control(codes=CODES):
     return trim_choice.foreach_code(codes, [
-        "  tran 2p 4.5n 0 20p", "  linearize v(wl14) v(sae) v(vwl)", "  let wordline = v(wl14)",
-        "  let sense = v(sae)", "  let rail = v(vwl)", "  wrdata waves_$code wordline sense rail",
+        "  tran 2p 4n 0 20p", "  linearize v(wl14) v(sae) v(xperiphery.vwl)", "  let wordline = v(wl14)",
+        "  let sense = v(sae)", "  let rail = v(xperiphery.vwl)", "  wrdata waves_$code wordline sense rail",
         '  echo "trim code $code"'])
 
 

@@ -15,7 +15,7 @@ bitline_timing  wordline of one read for the bitline model
 * ---------------------------------------------------------------- critical column's gates
 xedge_read wl14 pre_n sae vdd vddp 0 column_edge
 
-.save v(wl14)
+.save v(wl14) v(sae) v(xperiphery.vwl)
 
 .control
 tran 2p 4n 0 20p
