@@ -13,8 +13,8 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sequencer.sdc
 
-# The clock AND, the step flop and the two phase NORs are typed to kit cells
-# in synthesis, held from the timing repair after the clock tree
+# The clock AND, the s3 flop and the NORs of WLEN and SAE_EN are typed to
+# kit cells in synthesis, held from the timing repair after the clock tree
 # (post_cts.tcl), and checked in the routed netlist.
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/kit_cells.tcl
 

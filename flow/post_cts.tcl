@@ -8,8 +8,8 @@ read_sdc $::env(SEQUENCER_SDC)
 
 # The retyped gates (marked kit_cell in synthesis) keep their kit cells and
 # pins through the timing repair, since the constraints name the pins of
-# the clock gate and the sense window gate, and the wordline must stay one
-# gate from the step 2 flop.
+# the clock gate, the wordline gate and the sense window, and a read's
+# wordline must stay one gate from the s3 flop.
 # They are held only from here on, because the placer's fanout repair must
 # still buffer the reset net into the step flop.
 set file [open $::env(RESULTS_DIR)/1_2_yosys.v]

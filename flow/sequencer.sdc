@@ -24,7 +24,7 @@ create_generated_clock -name write_open -source [get_ports clk] -edges {1 3 5} \
     [get_pins {write$_DLATCH_P_/GATE}]
 
 # ---------------------------------------------------------------- gates
-# Two gates need their inputs in order at their own pins, which only data
+# Three gates need their inputs in order at their pins, which only data
 # checks see. A data check is taken at the edge that launched its data, so
 # each multicycle moves it to the next rising edge.
 # OpenSTA warns that these pins are no endpoints while reading the
@@ -37,11 +37,15 @@ create_generated_clock -name write_open -source [get_ports clk] -edges {1 3 5} \
 set_data_check -rise_from [get_pins wake_gate/A] -to [get_pins wake_gate/B] -setup 0
 set_multicycle_path -setup  1 -to [get_pins wake_gate/B]
 
-# SAE_EN takes the write flag behind s3 at the launching edge, so the flag
-# must settle at sense_window before s3 rises there, or SAE_EN glitches at
-# the start of a write. The launching edge is the first after the latch opens.
-set_data_check -rise_from [get_pins sense_window/B_N] -to [get_pins sense_window/A] -setup 0
-set_multicycle_path -setup  1 -to [get_pins sense_window/A]
+# A read's wordline opens as the s3 flop's Q_N falls at wordline_gate/C on
+# the launching edge, the first after the latch opens. The write flag must
+# settle before it at both gates that take the flag. A late flag at
+# write_hold's output lets a write's wordline open briefly at that edge, and
+# at sense_window it leaves SAE_EN, the replica row's read flag, behind the
+# read's wordline.
+set_data_check -fall_from [get_pins wordline_gate/C] -to [get_pins wordline_gate/B] -setup 0
+set_data_check -fall_from [get_pins wordline_gate/C] -to [get_pins sense_window/A] -setup 0
+set_multicycle_path -setup  1 -to [get_pins {wordline_gate/B sense_window/A}]
 
 # ---------------------------------------------------------------- drive and load
 # Each phase drives one kit gate in the periphery over a short wire, and
@@ -84,12 +88,13 @@ set_output_delay {*}$outside -min 0.00 [all_outputs]
 # ---------------------------------------------------------------- write flag
 # The write flag changes only at idle. WDEN takes it behind s2, which rises
 # a step after the launching edge, so paths from the latch to WDEN have two
-# steps from its opening. At SAE_EN the flag cannot move the pin, because
-# the data check above holds it settled before s3 rises, so its path to the
-# pin is no setup path.
+# steps from its opening. The flag cannot move WLEN, and it moves SAE_EN
+# only at idle, where SAE_EN must lead the read's wordline and not the next
+# edge. The data checks above hold the flag settled at both gates before
+# s3 rises, so its paths to these two pins are no setup paths.
 set_multicycle_path -setup 2 -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports wden]
 set_multicycle_path -hold  1 -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports wden]
-set_false_path -setup -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports sae_en]
+set_false_path -setup -through [get_pins {write$_DLATCH_P_/Q}] -to [get_ports {wlen sae_en}]
 
 # ---------------------------------------------------------------- derates
 set_timing_derate -early 0.95

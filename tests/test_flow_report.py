@@ -21,9 +21,9 @@ NETLIST = (CASES / "flow_netlist.v").read_text()
 SYNTHESISED = (CASES / "flow_synthesised.v").read_text()
 CHECK = (CASES / "flow_check_setup.rpt").read_text()
 CLOCK = (CASES / "flow_clock_load.rpt").read_text()
-KIT_CELLS = {"sense_window": "sg13g2_nor2b_2", "step2": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
-             "wordline_gate": "sg13g2_nor2_2"}
-LISTED = {"sg13g2_and2_1", "sg13g2_dfrbp_1", "sg13g2_nor2_2", "sg13g2_nor2b_2"}
+KIT_CELLS = {"sense_window": "sg13g2_nor2_2", "step3": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
+             "wordline_gate": "sg13g2_nor3_2", "write_hold": "sg13g2_nor2b_1"}
+LISTED = {"sg13g2_and2_1", "sg13g2_dfrbp_1", "sg13g2_nor3_2", "sg13g2_nor2b_1", "sg13g2_nor2_2"}
 
 
 def arguments(tmp_path, slow=SLOW, fast=FAST, drc=DRC, log=LOG, netlist=NETLIST, synthesised=SYNTHESISED,
@@ -133,13 +133,13 @@ def test_missing_input_delay_fails():
     "[WARNING STA-0999] a warning of another kind",
 ])
 def test_any_other_warning_fails(warning):
-    text = SLOW.replace("==== end of check_setup", f"{warning}\n  s3$_DFF_PN0_/CLK\n==== end of check_setup")
+    text = SLOW.replace("==== end of check_setup", f"{warning}\n  s2$_DFF_PN0_/CLK\n==== end of check_setup")
     with pytest.raises(report.ReportError, match=re.escape(warning)):
         report.check_setup(text)
 
 
 def test_warnings_outside_the_section_are_not_read():
-    report.check_setup("[WARNING STA-1551] 'sense_window/A' is not a valid endpoint.\n" + SLOW)
+    report.check_setup("[WARNING STA-1551] 'wordline_gate/B' is not a valid endpoint.\n" + SLOW)
 
 
 def test_missing_check_setup_section_fails():
@@ -207,7 +207,7 @@ def test_listed_cells_of_the_flow():
 
 def test_garbled_module_list_fails():
     with pytest.raises(report.ReportError, match="garbled"):
-        report.listed_cells(SCRIPT.read_text().replace("phase_nor  sg13g2_nor2_2", "phase_nor"))
+        report.listed_cells(SCRIPT.read_text().replace("phase_nor    sg13g2_nor2_2", "phase_nor"))
 
 
 def test_missing_module_list_fails():
@@ -220,21 +220,21 @@ def test_kit_cells_found():
 
 
 def test_unmarked_listed_cell_fails():
-    # the wordline NOR left to synthesis, so only three gates carry the mark
+    # the wordline NOR left to synthesis, so only four gates carry the mark
     marked = {name: cell for name, cell in KIT_CELLS.items() if name != "wordline_gate"}
-    with pytest.raises(report.ReportError, match="marks no gate as sg13g2_nor2_2"):
+    with pytest.raises(report.ReportError, match="marks no gate as sg13g2_nor3_2"):
         report.check_cells(NETLIST, marked, LISTED)
 
 
 def test_resized_kit_cell_fails():
-    with pytest.raises(report.ReportError, match="wordline_gate is sg13g2_nor2_1"):
-        report.check_cells(NETLIST.replace("sg13g2_nor2_2 wordline_gate", "sg13g2_nor2_1 wordline_gate"),
+    with pytest.raises(report.ReportError, match="wordline_gate is sg13g2_nor3_1"):
+        report.check_cells(NETLIST.replace("sg13g2_nor3_2 wordline_gate", "sg13g2_nor3_1 wordline_gate"),
                            KIT_CELLS, LISTED)
 
 
 def test_lost_kit_cell_fails():
-    with pytest.raises(report.ReportError, match="step2 is missing"):
-        report.check_cells(NETLIST.replace("sg13g2_dfrbp_1 step2", "sg13g2_dfrbp_1 step2_1"), KIT_CELLS, LISTED)
+    with pytest.raises(report.ReportError, match="step3 is missing"):
+        report.check_cells(NETLIST.replace("sg13g2_dfrbp_1 step3", "sg13g2_dfrbp_1 step3_1"), KIT_CELLS, LISTED)
 
 
 # ---------------------------------------------------------------- clock pin
@@ -323,7 +323,7 @@ def test_main_unretyped_gate_fails(tmp_path, capsys):
                                       '  (* hdlname = "wordline_gate" *)\n')
     assert synthesised != SYNTHESISED
     assert report.main(arguments(tmp_path, synthesised=synthesised)) == 1
-    assert "marks no gate as sg13g2_nor2_2" in capsys.readouterr().err
+    assert "marks no gate as sg13g2_nor3_2" in capsys.readouterr().err
 
 
 def test_main_worst_in_either_corner(tmp_path, capsys):
