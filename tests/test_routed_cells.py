@@ -108,7 +108,7 @@ def test_matching_pair():
 
 @pytest.mark.parametrize("spice, found", [
     ("routed_cells_missing.spice", ["missing xantenna_1 (sg13g2_antennanp)"]),
-    ("routed_cells_retyped.spice", ["xwordline_gate is sg13g2_nor2_1, routed as sg13g2_nor2_2"]),
+    ("routed_cells_retyped.spice", ["xwordline_gate is sg13g2_nor3_1, routed as sg13g2_nor3_2"]),
     ("routed_cells_extra.spice", ["extra xclkbuf_0_clk (sg13g2_buf_2)"]),
 ])
 def test_differences_are_found(spice, found):

@@ -14,7 +14,8 @@ module sequencer (clk,
     .D(_08_),
     .Q(ready),
     .CLK(clk));
- sg13g2_nor2_2 wordline_gate (.A(clk),
+ sg13g2_nor3_2 wordline_gate (.A(clk),
     .B(_08_),
+    .C(clk),
     .Y(ready));
 endmodule
