@@ -18,9 +18,12 @@ The bit cell is kept near its minimum cell ratio (pull-down to access W/L
 0.5), which saves area and bitline load. Read stability comes from a
 wordline underdrive instead: the wordline drivers run from a rail VWL below
 VDD, set by a diode-connected replica of the access device, an rppd ladder
-with a 3-bit trim and a two-stage Miller buffer with a cap_cmim reservoir.
-The underdrive follows the access device's threshold, so it grows in the
-cold, where read disturb is worst. The trim code is chosen once on the
+with a 3-bit trim and a two-stage Miller buffer with a reservoir of
+cap_cmim and thin-oxide NMOS gate capacitance. The underdrive follows the
+access device's threshold, so it grows in the cold. Read margin is
+nevertheless smallest at fast, 1.32 V, 85 C, where the access device is
+strongest, and largest at slow, -40 C (read static noise margin, section 4),
+so the fast corner sets the trim code. The code is chosen once on the
 typical die at 27 C and held at every corner.
 
 A sequencer places precharge, wordline, sense enable and write enable on
@@ -247,8 +250,9 @@ to cell where it is not.
 The generator sets the underdrive U = VDD - VWL = (a0 + k da) V_REP for
 code k, where V_REP is the drop of a diode-connected copy of the access
 device at 10 uA with its source raised by the body effect. V_REP rises
-in the cold and at the slow corner, so the underdrive grows where read
-disturb is worst. The rail moves by 15 to 35 mV a code at every corner and
+in the cold and at the slow corner, so the underdrive grows there, while
+the read margin is smallest at fast, 85 C, where the access device is
+strongest (section 1). The rail moves by 15 to 35 mV a code at every corner and
 is monotonic over all eight codes (rows trim_step_min and trim_step_max).
 The plot shows VWL against the code at each corner.
 

@@ -6,8 +6,9 @@ chip. The bit cell is kept near its minimum cell ratio (pull-down to access
 0.5). Read stability comes from a wordline underdrive: the wordline drivers
 run from a rail VWL below VDD, set by a diode-connected replica of the access
 device, an rppd ladder with a 3-bit trim and a two-stage Miller buffer with a
-cap_cmim reservoir. The underdrive grows in the cold, where the access device's
-threshold rises. A SystemVerilog sequencer places the phases of a macro cycle
+reservoir of cap_cmim and thin-oxide NMOS gate capacitance. The underdrive
+grows in the cold, where the access device's threshold rises, while the read
+margin is smallest at fast, 85 C, where that device is strongest. A SystemVerilog sequencer places the phases of a macro cycle
 on eight edges of an 800 MHz clock, so one access takes 10 ns.
 
 The critical column (sixteen cells, precharge, sense amplifier, write driver)
