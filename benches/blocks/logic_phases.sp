@@ -38,7 +38,9 @@ xinv_read_gl   read_n_gl  sae_en_gl  vddp      0                sg13g2_inv_1
 * ---------------------------------------------------------------- stimulus
 * Clock edges at 0.625 ns + k x 1.25 ns. Reset ends at 2 ns, READY rises on
 * the fourth edge after it (6.875 ns), the write launches at 8.125 ns and the
-* read follows back to back at 18.125 ns.
+* read follows back to back at 18.125 ns. SAE_EN falls as WE rises with CS
+* before the write, and rises again as the write latch opens at the write's
+* step 7 edge, a step ahead of the read.
 vclk clk_src 0 pulse(0 {vdd} 0.6n 0.05n 0.05n 0.575n 1.25n)
 rclk clk_src clk 50
 vrst rst_n_src 0 pwl(0 0 2.0n 0 2.05n {vdd})
@@ -65,12 +67,15 @@ let step = 1.25e-9
 
 * ---------------------------------------------------------------- edges
 * Times are printed from the launching edge, so the step of an edge is the
-* whole part of the time divided by 1.25 ns.
+* whole part of the time divided by 1.25 ns. SAE_EN moves ahead of both
+* launching edges, so its search starts a step earlier.
 foreach view rtl gl
   meas tran ready_$view when v(ready_$view)=$&half rise=1
   let ready_ns = (ready_$view - 2e-9) * 1e9
   echo "ready_after_reset_{$view}_ns = $&ready_ns"
 
+  let t_ahead = t_write - step
+  meas tran w_sae_en_fall_$view when v(sae_en_$view)=$&half fall=1 td=$&t_ahead
   let t0 = t_write - 0.2e-9
   meas tran w_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t0
   meas tran w_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t0
@@ -80,12 +85,17 @@ foreach view rtl gl
   meas tran w_wden_fall_$view   when v(wden_$view)=$&half   fall=1 td=$&t0
   meas tran w_pre_n_fall_$view  when v(pre_n_$view)=$&half  fall=1 td=$&t0
   meas tran w_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t0
-  let t1 = t_read - 0.2e-9
-  meas tran w_sae_en_max_$view max v(sae_en_$view) from=$&t0 to=$&t1
+  * A write's SAE_EN is taken from its wordline's opening step to the step 7
+  * edge, where the latch opens again.
+  let t_open = t_write + step
+  let t_close = t_write + 7 * step
+  meas tran w_sae_en_max_$view max v(sae_en_$view) from=$&t_open to=$&t_close
 
+  let t_ahead = t_read - step - 0.2e-9
+  meas tran r_sae_en_rise_$view  when v(sae_en_$view)=$&half rise=1 td=$&t_ahead
+  let t1 = t_read - 0.2e-9
   meas tran r_latch_fall_$view  when v(latch_$view)=$&half  fall=1 td=$&t1
   meas tran r_pre_n_rise_$view  when v(pre_n_$view)=$&half  rise=1 td=$&t1
-  meas tran r_sae_en_rise_$view  when v(sae_en_$view)=$&half rise=1 td=$&t1
   meas tran r_wlen_rise_$view    when v(wlen_$view)=$&half   rise=1 td=$&t1
   meas tran r_wlen_fall_$view    when v(wlen_$view)=$&half   fall=1 td=$&t1
   meas tran r_sae_en_fall_$view  when v(sae_en_$view)=$&half fall=1 td=$&t1
@@ -93,14 +103,16 @@ foreach view rtl gl
   meas tran r_latch_rise_$view  when v(latch_$view)=$&half  rise=1 td=$&t1
   meas tran r_wden_max_$view max v(wden_$view) from=$&t1 to=28.9e-9
 
-  foreach edge latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
+  foreach edge sae_en_fall latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
     let ns = (w_{$edge}_$view - t_write) * 1e9
     echo "write_{$edge}_{$view}_ns = $&ns"
   end
-  foreach edge latch_fall pre_n_rise sae_en_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
+  foreach edge sae_en_rise latch_fall pre_n_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
     let ns = (r_{$edge}_$view - t_read) * 1e9
     echo "read_{$edge}_{$view}_ns = $&ns"
   end
+  let ns = (r_wlen_rise_$view - r_sae_en_rise_$view) * 1e9
+  echo "read_sae_en_lead_{$view}_ns = $&ns"
   let mv = w_sae_en_max_$view * 1e3
   echo "write_sae_en_max_{$view}_mv = $&mv"
   let mv = r_wden_max_$view * 1e3
@@ -109,10 +121,10 @@ end
 
 * ---------------------------------------------------------------- views against each other
 let worst = 0
-foreach edge latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
+foreach edge sae_en_fall latch_fall pre_n_rise wlen_rise wden_rise wlen_fall wden_fall pre_n_fall latch_rise
   let worst = max(worst, abs(w_{$edge}_gl - w_{$edge}_rtl))
 end
-foreach edge latch_fall pre_n_rise sae_en_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
+foreach edge sae_en_rise latch_fall pre_n_rise wlen_rise wlen_fall sae_en_fall pre_n_fall latch_rise
   let worst = max(worst, abs(r_{$edge}_gl - r_{$edge}_rtl))
 end
 let worst_ps = worst * 1e12
