@@ -67,8 +67,8 @@ let step = 1.25e-9
 
 * ---------------------------------------------------------------- edges
 * Times are printed from the launching edge, so the step of an edge is the
-* whole part of the time divided by 1.25 ns. SAE_EN moves ahead of both
-* launching edges, so its search starts a step earlier.
+* whole part of the time divided by 1.25 ns. SAE_EN follows WE at idle, so
+* its searches start a step ahead of each launching edge.
 foreach view rtl gl
   meas tran ready_$view when v(ready_$view)=$&half rise=1
   let ready_ns = (ready_$view - 2e-9) * 1e9
