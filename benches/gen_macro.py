@@ -36,6 +36,7 @@ BITS = 16
 # column_read and the single-read bench read an interior row, whose wordline
 # carries the most wiring in the drawn column (tests/test_array_loads.py)
 READ_ROW = 14
+READ_OPENS = 0.0       # ns after the launching edge, where a read's wordline starts to open
 
 
 def checkerboard(word, bit):
@@ -405,8 +406,8 @@ xtrim trim0 trim1 trim2 trim_pins
     def sense_lines(cycle, name):
         # SAE and the wordline's 50% point (half of the rail) in one read
         # The wordline closes soon after SAE, so its window ends at SAE.
-        sae_a, sae_b = window(cycle, 1.5, 4.0)
-        wl_a, _ = window(cycle, 1.25, 0)
+        sae_a, sae_b = window(cycle, READ_OPENS + 0.2, 4.0)
+        wl_a, _ = window(cycle, READ_OPENS, 0)
         return (f"let sense = {crossing('v(sae)', sae_a, sae_b, True)}\n"
                 f"let opened = {wl_a} + mean(wordline[{wl_a},$&sense] lt 0) * (sense - {wl_a} + 1)\n"
                 f"let split_{name} = abs(v(xcritical.bl)[sense] - v(xcritical.blb)[sense]) * 1000\n"
@@ -450,10 +451,10 @@ echo "t_access_fall_ns = $&fall_ns"
 * bitline split and wordline-to-SAE time, idle rail against the sag
 let wordline = v(wl{word}) - 0.5 * {rail}
 {sense_lines(idle_read, "idle")}{sense_lines(rise_read, "rise")}let path_wl = (opened - clock_rise) * {TSTEP}
-let path_trip = ({crossing("v(rbl)", *window(rise_read, 1.5, 4.0), False)} - clock_rise) * {TSTEP}
+let path_trip = ({crossing("v(rbl)", *window(rise_read, READ_OPENS + 0.2, 4.0), False)} - clock_rise) * {TSTEP}
 let path_sae = (sense - clock_rise) * {TSTEP}
 let replica = v(rwl) - 0.5 * {rail}
-let replica_opened = {window(rise_read, 1.25, 0)[0]} + mean(replica[{window(rise_read, 1.25, 0)[0]},$&sense] lt 0) * (sense - {window(rise_read, 1.25, 0)[0]} + 1)
+let replica_opened = {window(rise_read, READ_OPENS, 0)[0]} + mean(replica[{window(rise_read, READ_OPENS, 0)[0]},$&sense] lt 0) * (sense - {window(rise_read, READ_OPENS, 0)[0]} + 1)
 let path_replica = (replica_opened - clock_rise) * {TSTEP}
 echo "path from the launching edge: wordline 50% at $&path_wl ns, replica row 50% at $&path_replica ns, replica bitline 50% at $&path_trip ns, SAE 50% at $&path_sae ns, Q 50% at $&rise_ns ns"
 {sense_lines(fall_read, "fall")}
