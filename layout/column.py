@@ -459,30 +459,36 @@ def vddp_strap(y):
 # row, and the latch's input contacts feed every gate on it.
 def latch(y_top, cross_p):
     p_top = y_top - 0.2
-    y = p_top - 2.23
+    driver_bottom, load_bottom, bar = p_top - 0.6, p_top - 0.9, p_top - 1.10
+    y = p_top - 1.845
     jog, inputs, upper, lower = y - 0.70, y - 1.10, y - 1.70, y - 2.20
     n_y = lower - 0.6
     n_top = n_y - 0.83
-    strap = n_top - 1.33
+    strap = n_top - 0.93
 
     # Q stage pmos, drivers inside
-    row([("pmos", 2.0, 0.13, -1.02, 2), ("pmos", 2.0, 0.13, 0.0, 2)], p_top - 0.5)
+    row([("pmos", 1.2, 0.13, -1.02, 2), ("pmos", 1.2, 0.13, 0.0, 2)], p_top - 0.3)
     box("psd", -0.84, p_top, 0.84, y_top + 0.4)
-    row([("pmos", 1.5, 0.13, -2.04, 1), ("pmos", 1.5, 0.13, 1.53, 1)], p_top - 0.75)
+    row([("pmos", 0.9, 0.13, -2.04, 1), ("pmos", 0.9, 0.13, 1.53, 1)], p_top - 0.45)
     for x in (-1.53, -1.02, 0.0, 1.02, 1.53):
         column_m1(x, p_top, y_top)
     for side in (-1, 1):
-        box("poly", side * 0.19, p_top - 1.70, side * 1.85, p_top - 1.57)
+        box("poly", side * 0.19, bar, side * 1.85, bar + 0.13)
         for x in (0.255, 0.765):
-            box("poly", side * x - 0.065, p_top - 1.70, side * x + 0.065, p_top - 1.0)
-        box("poly", side * 1.72, p_top - 1.70, side * 1.85, p_top - 1.5)
+            box("poly", side * x - 0.065, bar, side * x + 0.065, driver_bottom)
+        box("poly", side * 1.72, bar, side * 1.85, load_bottom)
+
+    # The loads' pSD is carried down to the latch row's, which it would
+    # otherwise miss by 0.2 um (pSD.b).
+    for side in (-1, 1):
+        box("psd", side * 1.20, y + 0.45, side * 2.37, load_bottom - 0.3)
 
     # latch pmos with the keepers
     row([("pmos", 0.3, 0.26, -2.68, 1), ("pmos", 0.3, 0.13, -1.53, 1), ("pmos", 0.45, 0.13, -0.51, 1),
          ("pmos", 0.45, 0.13, 0.0, 1), ("pmos", 0.3, 0.13, 1.02, 1), ("pmos", 0.3, 0.26, 2.04, 1)], y)
-    column_m1(0.0, y, p_top - 1.0)
+    column_m1(0.0, y, driver_bottom)
     for side in (-1, 1):
-        column_m1(side * 1.53, y, p_top - 1.5)
+        column_m1(side * 1.53, y, load_bottom)
         box("metal1", side * 1.45, y + 0.1, side * 2.12, y + 0.41)
         box("metal1", side * 1.10, y - 0.1, side * 0.43, y + 0.1)
 
@@ -492,7 +498,7 @@ def latch(y_top, cross_p):
     for x in (-0.51, 0.51):
         box("metal1", x - 0.155, n_y - 0.15, x + 0.155, n_y + 0.15)
     for side in (-1, 1):
-        box("poly", side * 0.19, n_top, side * 0.32, p_top - 1.57)
+        box("poly", side * 0.19, n_top, side * 0.32, bar + 0.13)
         box("poly", side * 2.23, n_y, side * 2.49, y)
 
     # hold and hold_n: drains straight down, gates jogged to the nmos stack
@@ -525,23 +531,24 @@ def latch(y_top, cross_p):
         box("metal3", side * 0.155, inputs - 0.145, side * 0.355, y + 1.45)
 
     # Q stage nmos, inverters inside
-    row([("nmos", 0.5, 0.13, -0.51, 1), ("nmos", 0.5, 0.13, 0.0, 1)], n_top - 0.25)
-    row([("nmos", 1.0, 0.13, -1.53, 1), ("nmos", 1.0, 0.13, 1.02, 1)], n_top - 0.5)
+    row([("nmos", 0.3, 0.13, -0.51, 1), ("nmos", 0.3, 0.13, 0.0, 1)], n_top - 0.15)
+    row([("nmos", 0.6, 0.13, -1.53, 1), ("nmos", 0.6, 0.13, 1.02, 1)], n_top - 0.3)
     for side in (-1, 1):
         gate_contact(side * 1.275, 0.13, n_top, 1)
-        column_m1(side * 0.51, n_top - 0.25, n_top + 0.48)
+        column_m1(side * 0.51, n_top - 0.15, n_top + 0.48)
         box("metal1", side * 1.575, n_top + 0.22, side * 0.43, n_top + 0.48)
 
     # left_b and right_b down Metal2
-    start, end = p_top - 1.35, n_top + 0.35
+    start, end = p_top - 1.11, n_top + 0.35
     for side in (-1, 1):
+        column_m1(side * 2.04, start, load_bottom)
         via1_on(side * 2.04, start)
         box("metal2", side * 2.14, start - 0.1, side * 1.33, start + 0.1)
         box("metal2", side * 1.53, end - 0.1, side * 1.33, start + 0.1)
         via1_on(side * 1.43, end, "x")
 
     # q and qd, crossed on Metal2 and down Metal3
-    for side, y_cross in ((-1, p_top - 0.8), (1, p_top - 0.2)):
+    for side, y_cross in ((-1, p_top - 0.61), (1, p_top - 0.15)):
         via1_on(side * 0.51, y_cross)
         box("metal2", side * 0.61, y_cross - 0.1, -side * 2.0, y_cross + 0.1)
         via2_on(-side * 1.85, y_cross)
@@ -559,7 +566,7 @@ def latch(y_top, cross_p):
     for x in (0.0, -2.04, 2.04):
         column_m1(x, strap, n_y)
     for x in (-1.02, 1.02):
-        column_m1(x, strap, n_top - 0.5)
+        column_m1(x, strap, n_top - 0.6)
     box("metal1", -GROUND[1], strap - 0.13, GROUND[1], strap + 0.13)
     ground_tap(strap, (-1,))
     box("nwell", -3.14, y - 1.4, 3.14, p_top + 0.31)
