@@ -515,7 +515,10 @@ models.
    the latch over the moved tap and one Metal1 box cleared them. In the
    generator's MOS reservoir, the facing gate contacts of two devices sat
    0.14 um apart (Cnt.b, 30 places) and moved to 0.22 um with a poly bridge
-   between each pair.
+   between each pair. Shrinking the Q stage's loads from 1.5 to 0.9 um then
+   ended their pSD 0.195 um above the latch row's, where it had overlapped
+   it, and pSD.b (0.31 um) failed at six places until a pSD box joined the
+   two.
 
 
 7. Self-timed read
