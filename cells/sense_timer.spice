@@ -20,9 +20,10 @@ xen1   sae_n  trip   mid    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.24p ad=0.
 xen2   mid    sae_en vss    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.24p ps=3.08u pd=2.80u
 
 * ---------------------------------------------------------------- SAE driver
-* Sixteen amplifiers and the line across the array, about 240 fF. Sized
+* Sixteen amplifiers and the line across the array, about 200 fF. Sized
 * for power, since every read charges the line and the driver's own gates:
-* 32 um and 12 um cost 3.7 uW more at typical.
-xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=20u l=0.13u ng=10 as=3.40p ad=3.40p ps=26.8u pd=26.8u
-xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=8u  l=0.13u ng=4  as=1.36p ad=1.36p ps=11.4u pd=11.4u
+* 32 um and 12 um cost 3.7 uW more at typical than 20 um and 8 um. SAE
+* falls only at the step 3 edge, so the NMOS stays small.
+xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.1u pd=16.1u
+xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=4u  l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
 .ends sense_timer
