@@ -92,7 +92,7 @@ def dbu_of(layout, microns):
 
 # ---------------------------------------------------------------- LU.b
 def lu_b(layout, top):
-    """N+ Activ in PWell that no ptap reaches, with its nearest tie (um)."""
+    """Parts of N+ Activ in PWell that no ptap reaches, each with its nearest tie (um)."""
     activ = shapes(layout, top, ACTIV)
     if activ.is_empty():
         raise CheckError("no Activ (1/0) in the layout, so LU.b cannot be measured")
@@ -113,8 +113,10 @@ def lu_b(layout, top):
     for _ in range(math.ceil(LU_B_DISTANCE / LU_B_STEP)):
         reach = reach.sized(step, step, 1)
 
+    # Every part of an N+ area must lie within reach, so the parts beyond it
+    # are the places, not only the areas that no part of the reach touches.
     places = []
-    for polygon in n_active.not_interacting(reach).each():
+    for polygon in (n_active - reach).each():
         places.append((polygon.bbox().to_dtype(layout.dbu), nearest(layout, polygon, ptap)))
     return sorted(places, key=lambda place: (place[0].left, place[0].bottom))
 

@@ -39,20 +39,29 @@ def box(place):
 
 
 # ---------------------------------------------------------------- LU.b distance
+# gap is the distance of the N+ area's far edge from the tie, and only the
+# part of the area beyond 20 um is a place.
 @pytest.mark.parametrize("gap, expected", [(19.0, 0), (20.0, 0), (20.005, 1), (21.0, 1)])
 def test_tie_distance(tmp_path, gap, expected):
-    results = check(tmp_path, cases.n_active(0, 0) + cases.ptap(2.0 + gap, 0))
+    results = check(tmp_path, cases.n_active(0, 0) + cases.ptap(gap, 0))
     assert counts(results) == only("lu_b", expected)
     if expected:
         place, nearest = results["lu_b"][0]
-        assert box(place) == (0, 0, 2, 2)
-        assert nearest == pytest.approx(gap, abs=1e-6)
+        assert box(place) == (0, 0, round(gap - 20.0, 3), 2)
+        assert nearest == pytest.approx(20.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("gap", [19.0, 21.0])
 def test_tie_distance_vertical(tmp_path, gap):
-    results = check(tmp_path, cases.n_active(0, 0) + cases.ptap(0, 2.0 + gap))
+    results = check(tmp_path, cases.n_active(0, 0) + cases.ptap(0, gap))
     assert counts(results) == only("lu_b", int(gap > 20))
+
+
+def test_area_whose_near_edge_is_reached_is_flagged_at_its_far_part(tmp_path):
+    # The near edge 19 um from the tie, the far edge 21 um: the outer 1 um is a place.
+    results = check(tmp_path, cases.n_active(0, 0) + cases.ptap(21.0, 0))
+    assert counts(results) == only("lu_b")
+    assert box(results["lu_b"][0][0]) == (0, 0, 1, 2)
 
 
 def test_diagonal_tie_beyond_the_octagon_fails(tmp_path):
@@ -63,8 +72,8 @@ def test_diagonal_tie_beyond_the_octagon_fails(tmp_path):
 
 
 def test_diagonal_tie_inside_the_octagon_passes(tmp_path):
-    # 20.6 um away, but inside the octagon that the kit grows in 0.5 um steps
-    assert counts(check(tmp_path, cases.n_active(0, 0) + cases.ptap(21, 10))) == only()
+    # 20.9 um away, but inside the octagon that the kit grows in 0.5 um steps
+    assert counts(check(tmp_path, cases.n_active(1.8, 1.8, 0.2, 0.2) + cases.ptap(21, 10))) == only()
 
 
 # ---------------------------------------------------------------- LU.b derivation
@@ -95,13 +104,14 @@ def test_activ_under_nsd_block_is_not_n_active(tmp_path):
 
 
 def test_digisub_border_splits_n_active(tmp_path):
-    # The kit cuts PWell along the DigiSub border, so the far part needs a tie of its own.
+    # The kit cuts PWell along the DigiSub border, so the strip beyond the
+    # reach comes out in two places, one each side of the cut.
     shapes = cases.n_active(0, 0, 30, 1) + cases.ptap(-10, 0) + [("digisub", (15, -5, 40, 6))]
     results = check(tmp_path, shapes)
-    assert counts(results) == only("lu_b")
-    place, nearest = results["lu_b"][0]
-    assert box(place) == (15.001, 0, 30, 1)
-    assert nearest == pytest.approx(24.001, abs=1e-6)
+    assert counts(results) == only("lu_b", 2)
+    (near, near_tie), (far, far_tie) = results["lu_b"]
+    assert box(near) == (11, 0, 15, 1) and near_tie == pytest.approx(20.0, abs=1e-6)
+    assert box(far) == (15.001, 0, 30, 1) and far_tie == pytest.approx(24.001, abs=1e-6)
 
 
 def test_no_tie_in_the_layout(tmp_path):
@@ -110,17 +120,22 @@ def test_no_tie_in_the_layout(tmp_path):
     assert results["lu_b"][0][1] is None
 
 
-def test_long_n_active_is_reached_at_its_nearest_part(tmp_path):
-    # The kit flags an N+ area only when no part of it is within 20 um.
+def test_long_n_active_is_flagged_beyond_the_reach(tmp_path):
+    # A 40 by 1 um strip with one tie 10 um beyond one end: its far end lies
+    # 49 um away, and every part of it beyond 20 um is a place.
     shapes = cases.n_active(0, 0, 40, 1) + cases.ptap(-10, 0)
-    assert counts(check(tmp_path, shapes)) == only()
+    results = check(tmp_path, shapes)
+    assert counts(results) == only("lu_b")
+    place, nearest = results["lu_b"][0]
+    assert box(place) == (11, 0, 40, 1)
+    assert nearest == pytest.approx(20.0, abs=1e-6)
 
 
 # ---------------------------------------------------------------- LU.b nearest tie
 @pytest.mark.parametrize("left, right, expected", [
     (19.0, 25.0, None), (25.0, 19.0, None), (21.0, 25.0, 21.0), (25.0, 21.0, 21.0), (23.0, 21.5, 21.5)])
 def test_nearest_of_two_ties(tmp_path, left, right, expected):
-    shapes = cases.n_active(0, 0) + cases.ptap(-left - 1, 0) + cases.ptap(2 + right, 0)
+    shapes = cases.n_active(0, 0, 0.2, 0.2) + cases.ptap(-left - 1, 0) + cases.ptap(0.2 + right, 0)
     results = check(tmp_path, shapes)
     if expected is None:
         assert counts(results) == only()
@@ -131,11 +146,12 @@ def test_nearest_of_two_ties(tmp_path, left, right, expected):
 
 @pytest.mark.parametrize("left, right", [(19.0, 21.0), (21.0, 19.0)])
 def test_far_one_of_two_n_active_areas(tmp_path, left, right):
-    shapes = cases.ptap(0, 0) + cases.n_active(-left - 2, 0) + cases.n_active(1 + right, 0)
+    shapes = (cases.ptap(0, 0) + cases.n_active(-left - 0.2, 0, 0.2, 0.2)
+              + cases.n_active(1 + right, 0, 0.2, 0.2))
     results = check(tmp_path, shapes)
     assert counts(results) == only("lu_b")
     place, nearest = results["lu_b"][0]
-    expected = (1 + right, 0, 3 + right, 2) if right > left else (-left - 2, 0, -left, 2)
+    expected = (1 + right, 0, 1.2 + right, 0.2) if right > left else (-left - 0.2, 0, -left, 0.2)
     assert box(place) == expected
     assert nearest == pytest.approx(21.0, abs=1e-6)
 
@@ -267,7 +283,7 @@ def test_ind_does_not_exempt_metal1(tmp_path):
 
 # ---------------------------------------------------------------- files that cannot be checked
 def good_layout(tmp_path):
-    return cases.write(tmp_path / "good.gds", cases.n_active(0, 0) + cases.ptap(21, 0))
+    return cases.write(tmp_path / "good.gds", cases.n_active(0, 0) + cases.ptap(19, 0))
 
 
 def bad_file(tmp_path, kind):
