@@ -21,6 +21,11 @@ first cut (its netlists, the macro_rw and column_read waveforms at slow and
 -40 C, and decks of the review's own for RSNM, standby leakage and phase
 margin), and T1 to T3 from a review of the sense timing change below, made
 from the plan, the specification and the change alone before it was built.
+R18 to R31 come from the review of the drawn and signed-off design, R32 to
+R36 from the review of the plan's self-timed read and dense array (section
+1.1), U1 to U5 from the review of the self-timed read's design before it
+was built (section 1.2), and V1 onwards from the review of the read's early
+wordline before it was adopted (section 1.3).
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +248,9 @@ from the plan, the specification and the change alone before it was built.
        runs at 0.65 ns, where SAE is latest, and must show a wordline-to-SAE
        time 0.05 ns longer than the single-read bench uses.
      - Project rows sense_after_wordline (column_read) and sense_split_gap
-       (column_split).
+       (column_split), retired with the clock-edge SAE (R20, R33): SAE now
+       comes from the replica bitline and no longer depends on the CLK high
+       time.
    * - T3
      - The single-read bench starts from an idle rail, but the timed read sits
        at the bottom of the sag. A half-cell DC run gave 7 to 9 % less read
@@ -255,7 +262,188 @@ from the plan, the specification and the change alone before it was built.
      - Project rows split_sag_ratio (column_read) and sense_split_mismatch
        (column_split).
 
-1.1 Self-timed read before it was built
+1.1 The drawn design and the plan of the self-timed read
+-------------------------------------------------------
+
+The design that met every row of the specification (commit c43c2ec and its
+successors) was reviewed on its netlists, read waveforms at slow, layouts
+and extractions, model, sequencer bench and flow, and datasheet (R18 to
+R31). The plan's self-timed read and dense array were then reviewed from
+the plan, the specification and those findings (R32 to R36). The table
+gives each failing case, the fix now in the design, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R18
+     - The benches loaded the read row with 7.5 fF for the other fifteen
+       columns (a 2.5 um pitch) and read row 15, the lightest, while the
+       drawn column is 7.065 um wide and gives each interior row 2.81 fF of
+       wiring a column. With the drawn loads, the clock-edge SAE left
+       55.3 mV of split under mismatch at slow against 80 mV (note 5.5 of
+       doc/design_notes.rst).
+     - loses a row (sense_split_mismatch)
+     - The benches that stand in for the other columns take the wordline,
+       phase-line and bitline wiring of the drawn column from
+       benches/lib/array_loads.spice, and the timed read is on row 14, an
+       interior row with the most wiring. The phase lines carry the route
+       across sixteen columns at the drawn pitch.
+     - tests/test_array_loads.py compares every typed load with the
+       current extractions (10 %) and checks the read row; column_read and
+       column_split read row 14.
+   * - R19
+     - The benches simulated the Yosys netlist of the sequencer while the
+       flow built a clock tree of ten buf_2 that no bench ran, about 164 uW
+       at 800 MHz.
+     - loses a row (power)
+     - The flow builds a tree only on a clock net with more than eight
+       loads (flow/pre_cts.tcl), and the routed netlist of each variant,
+       with its SPEF wire capacitance, is the gate-level view that every
+       bench simulates (make build).
+     - tests/test_routed_cells.py compares the routed cell lists with the
+       simulated ones; macro_power, macro_leakage and column_read run them.
+   * - R20
+     - A clock-edge SAE follows the wordline's rise and the cell's current
+       with nothing to track them.
+     - costs margin at every corner
+     - SAE comes from a replica bitline: sixteen cells of the drawn geometry
+       on a replica row driven like a read row, a trip inverter and an SAE
+       driver (cells/replica_column.spice, cells/sense_timer.spice). The
+       read row closes as SAE rises, and SAE_EN from the sequencer ends a
+       read whose replica never trips at the step 3 edge.
+     - sense_split_mismatch at every corner on the single-read bench with
+       the whole replica path; replica_skew.
+   * - R21
+     - SAE rose in 0.594 ns from a buf_4, and the NAND latch and Q driver
+       took 0.428 ns, so access was 3.556 ns against the 3.0 ns stretch.
+     - misses the stretch row
+     - A fingered SAE driver, Q driven from the StrongARM's outputs with the
+       latch as keeper, and a read's wordline opening at the launching edge
+       (section 1.3).
+     - read_access_stretch on the extracted column at slow, -40 and 85 C.
+   * - R22
+     - The 12.5 mV offset sigma behind the split rows came from a bench that
+       no configuration ran.
+     - an unheld figure under a row
+     - benches/blocks/sense_offset.sp runs with the macro's SAE edge from
+       the sense timer.
+     - Project rows sense_offset_sigma (slow, 30 samples) and
+       sense_offset_nominal (every corner).
+   * - R23
+     - scripts/ihp_rules.py passed an N+ area if any part of it lay within
+       20 um of a tie.
+     - a check weaker than the kit's rule
+     - The script flags the part of each N+ area beyond 20 um of every tie,
+       and its test case is reversed.
+     - tests/test_ihp_rules.py; scripts/ihp_rules.py on every layout in CI.
+   * - R24
+     - The generator's input pair was drawn A B B A with its dummies on
+       separate islands.
+     - a hidden offset on the rail
+     - Not fixed in this step. The generator is redrawn with the dense
+       array and the whole macro (plan, section 11), with D A B B A D on one
+       diffusion.
+     - Listed in signoff/pending.
+   * - R25
+     - The replica access device in the generator is an isolated island,
+       unlike the cells' access devices.
+     - a hidden tracking error
+     - Not fixed in this step, for the same reason as R24; the replica is
+       to be built from cell geometry.
+     - Listed in signoff/pending.
+   * - R26
+     - The generator is 1.9 times the area of the sixteen columns, with
+       MIM plates over empty ground.
+     - defeats the technique's purpose
+     - In part: 1,044 um2 of NMOS reservoir now sits beneath the plates
+       (note 2.11) without growing the block. The shrink toward 4,000 to
+       5,000 um2 comes with the dense array.
+     - The README's area; listed in signoff/pending.
+   * - R27
+     - The drawn cell is 7.10 um2 against 3.01 um2 for the kit's cell.
+     - costs area and wordline load
+     - Not fixed in this step: the dense column of the plan's section 11.
+     - Listed in signoff/pending.
+   * - R28
+     - The datasheet said the underdrive grows in the cold, where read
+       disturb is worst, while read margin is smallest at fast, 85 C.
+     - a false statement in the datasheet
+     - The datasheet and README state both facts.
+     - doc/datasheet.rst, sections 1 and 5, against cell_rsnm.
+   * - R29
+     - No row read the trim choice, so a changed cell or generator could
+       leave the set code stale.
+     - an unheld figure
+     - The margin model's operating points alone run in CI
+       (trim_choice.py --model-only, bench trim_model).
+     - Project row trim_code_held.
+   * - R30
+     - The sequencer bench never raised PD while RST_N was high.
+     - an untested path
+     - The bench raises PD with RST_N high at the end of a cycle and
+       between cycles, with requests during PD and after it.
+     - sequencer_sim; tests/test_sequencer_sim.py takes PD out of the reset
+       term and sees the bench fail.
+   * - R31
+     - The README said later commits changed only the documents, and that
+       every bench with the generator ran its extraction, while column_rw
+       ran the schematic generator.
+     - misleads a reader
+     - The README says what each run simulated.
+     - README against the runs it names.
+   * - R32
+     - A replica row driven from WLEN_N directly would lead the read row by
+       about 0.2 ns at slow, and trip with the read row barely open.
+     - blocks the design
+     - The replica row has a copy of one row's decode path from the same
+       WLEN_N line, with the read flag on its NOR, and carries the heaviest
+       row's wiring.
+     - Project row replica_skew at every corner.
+   * - R33
+     - The rows sense_after_wordline and sense_split_gap hold a clock-edge
+       SAE, which the self-timed SAE misses by design, and a single-read
+       bench with SAE from a source would hold no replica path.
+     - blocks the landing
+     - Both rows are retired: SAE is no longer placed by a clock edge, so a
+       wordline-to-SAE time has no bound to hold, and the split at SAE under
+       mismatch at every corner holds the read instead. The single-read
+       bench runs the periphery as built with the replica column, and every
+       device's mismatch is drawn in each sample.
+     - sense_split_mismatch at every corner, replica_skew.
+   * - R34
+     - CI's CPU time with the mismatch run at five corners, the offset row
+       and an extracted macro bench came to 140 to 161 CPU-minutes.
+     - blocks CI on two cores
+     - The single-read bench runs 30 samples a corner, the offset row 30 at
+       slow, and the README gives a measured CPU table.
+     - The README's CPU table and .ci/run's user time.
+   * - R35
+     - Power would reach 353 to 355 uW with the replica row opening in
+       writes and several replica devices in the generator, and VWL's droop
+       doubles with two rows a read.
+     - loses a row (power)
+     - The replica row is closed in writes by its read flag, the sense
+       amplifier and the timer are sized for power (note 7.4), and the rail's
+       reservoir grew for two rows a read (note 2.11).
+     - power; the rail's droop in the waveform review of macro_rw.
+   * - R36
+     - With self-timing, the split's trip term does not depend on the cell's
+       current, so access_width_slip might move the model's figure under
+       15 %.
+     - could lose a planted fault
+     - The model takes the replica bitline's discharge by its own cell, so
+       a wider access device drawn in both columns moves the extracted split
+       away from the model (31.9 % at slow, 24.7 % at fast in a patched
+       copy of the project).
+     - The faults check (access_width_slip fails model_agreement).
+
+1.2 Self-timed read before it was built
 ---------------------------------------
 
 The self-timed read (replica row and replica column, sense timer, Q taken from
