@@ -382,10 +382,11 @@ def sense_amp(y_input):
         box("via1", side * 1.42 - 0.095, cross_n + 1.255, side * 1.42 + 0.095, cross_n + 1.445)
         box("metal2", side * 1.32, cross_n + 1.205, side * 1.52, cross_n + 1.495)
 
-    # cross-coupled pmos and reset devices with dummies
-    cross_p = cross_n - 4.0
-    row([("pmos", 2.0, 0.26, -1.79, 1), ("pmos", 2.0, 0.26, -1.15, 1), ("pmos", 2.0, 0.13, -0.51, 1),
-         ("pmos", 2.0, 0.13, 0.0, 1), ("pmos", 2.0, 0.26, 0.51, 1), ("pmos", 2.0, 0.26, 1.15, 1)], cross_p)
+    # cross-coupled pmos with dummies
+    # The row stands 0.18 um of Metal1 (M1.b) below the contact at lower.
+    cross_p = cross_n - 3.29
+    row([("pmos", 2.0, 0.26, -1.79, 1), ("pmos", 2.0, 0.26, -1.15, 1),
+         ("pmos", 2.0, 0.26, 0.51, 1), ("pmos", 2.0, 0.26, 1.15, 1)], cross_p)
     for side in (-1, 1):
         column_m1(side * 0.51, cross_p + 1.0, cross_n - 1.0)
         box("poly", side * 0.96, cross_p + 1.0, side * 0.70, cross_n - 1.0)
@@ -397,16 +398,10 @@ def sense_amp(y_input):
         box("via1", side * 0.95 - 0.095, y_gate - 0.095, side * 0.95 + 0.095, y_gate + 0.095)
         via1_on(-side * 0.51, y_gate)
         box("metal2", side * 1.095, y_gate - 0.1, -side * 0.655, y_gate + 0.1)
-    box("poly", -0.32, cross_p + 1.18, 0.32, cross_p + 1.31)
-    poly_contact(0, cross_p + 1.45)
-    box("metal1", -0.105, cross_p + 1.305, 0.105, cross_p + 1.595)
-    column_m1(0, cross_p + 1.45, sae_top)
-    box("via1", -0.095, cross_p + 1.355, 0.095, cross_p + 1.545)
     for side in (-1, 1):
         gate_contact(side * 1.47, 0.26, cross_p - 1.0, -1)
         for x in (1.79, 1.15):
             column_m1(side * x, cross_p - 1.22, cross_p - 1.0)
-    column_m1(0, cross_p - 1.22, cross_p - 1.0)
     box("metal1", -1.87, cross_p - 1.48, 1.87, cross_p - 1.22)
     vddp_strap(cross_p - 1.35)
 
@@ -415,28 +410,39 @@ def sense_amp(y_input):
         via1_on(side * 0.51, cross_p - 0.4)
         stack_from_metal2(side * 0.51, cross_p - 0.4)
 
-    # reset of the pair's drains
-    reset = cross_p - 2.8
-    row([("pmos", 1.0, 0.13, -0.51, 1), ("pmos", 1.0, 0.13, 0.0, 1)], reset)
-    box("poly", -0.32, reset + 0.68, 0.32, reset + 0.81)
-    poly_contact(0, reset + 0.95)
-    box("metal1", -0.145, reset + 0.79, 0.145, reset + 1.11)
-    box("via1", -0.095, reset + 0.855, 0.095, reset + 1.045)
-    box("metal2", -0.1, reset + 0.805, 0.1, cross_p + 1.595)
-    for side in (-1, 1):
-        via1_on(side * 0.51, reset)
-        box("metal2", side * 0.365, reset - 0.1, side * 1.52, reset + 0.1)
-        box("metal2", side * 1.32, reset - 0.1, side * 1.52, y - 0.5)
-    column_m1(0, reset - 0.72, reset - 0.5)
-    box("metal1", -1.61, reset - 0.98, 1.61, reset - 0.72)
-    vddp_strap(reset - 0.85)
-    box("nwell", -2.5, reset - 2.0, 2.5, cross_n - 2.1)
+    # sae up from the reset rows to the tail
+    via1_on(0, cross_p + 0.5)
+    column_m1(0, cross_p + 0.5, sae_top)
 
-    # well tap beside the reset row, clear of the Q stage below
-    box("nwell", -3.14, reset - 2.0, -1.5, reset + 0.7)
-    tap("ntap1", -2.2, reset + 0.05, 1.0, 0.6)
-    column_m1(-2.2, reset - 0.72, reset)
-    return reset - 0.98, cross_p
+    # reset rows, drains above outputs
+    # The two pairs differ in width and get a diffusion each (Gat.d). Their
+    # gates run on from one row to the other.
+    drains = cross_p - 2.55
+    outputs = drains - 0.96
+    row([("pmos", 0.5, 0.13, -0.51, 1), ("pmos", 0.5, 0.13, 0.0, 1)], drains)
+    row([("pmos", 1.0, 0.13, -0.51, 1), ("pmos", 1.0, 0.13, 0.0, 1)], outputs)
+    box("poly", -0.32, drains + 0.43, 0.32, drains + 0.56)
+    poly_contact(0, drains + 0.70)
+    box("metal1", -0.145, drains + 0.54, 0.145, drains + 0.86)
+    box("via1", -0.095, drains + 0.605, 0.095, drains + 0.795)
+    box("metal2", -0.1, drains + 0.555, 0.1, cross_p + 0.645)
+    column_m1(0, outputs + 0.5, drains - 0.25)
+    for side in (-1, 1):
+        via1_on(side * 0.51, drains)
+        box("metal2", side * 0.365, drains - 0.1, side * 1.52, drains + 0.1)
+        box("metal2", side * 1.32, drains - 0.1, side * 1.52, y - 0.5)
+        via1_on(side * 0.51, outputs)
+        stack_from_metal2(side * 0.51, outputs)
+    column_m1(0, outputs - 0.72, outputs - 0.5)
+    box("metal1", -1.61, outputs - 0.98, 1.61, outputs - 0.72)
+    vddp_strap(outputs - 0.85)
+    box("nwell", -2.5, outputs - 2.0, 2.5, cross_p + 1.31)
+
+    # well tap beside the reset rows, clear of the Q stage below
+    box("nwell", -3.14, outputs - 2.0, -1.5, outputs + 0.7)
+    tap("ntap1", -2.2, outputs + 0.05, 1.0, 0.6)
+    column_m1(-2.2, outputs - 0.72, outputs)
+    return outputs - 0.98, cross_p
 
 
 def stack_from_metal2(x, y):
