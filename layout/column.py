@@ -383,7 +383,7 @@ def sense_amp(y_input):
         box("metal2", side * 1.32, cross_n + 1.205, side * 1.52, cross_n + 1.495)
 
     # cross-coupled pmos with dummies
-    # The row stands 0.18 um of Metal1 (M1.b) below the contact at lower.
+    # Its Metal1 ends 0.18 um (M1.b) below the gate contact at lower.
     cross_p = cross_n - 3.29
     row([("pmos", 2.0, 0.26, -1.79, 1), ("pmos", 2.0, 0.26, -1.15, 1),
          ("pmos", 2.0, 0.26, 0.51, 1), ("pmos", 2.0, 0.26, 1.15, 1)], cross_p)
@@ -459,7 +459,7 @@ def vddp_strap(y):
 # ---------------------------------------------------------------- output latch and Q stage
 # Devices of different widths never share a diffusion column here: the
 # narrower one's gate end cap would pass 0.04 um from the wider activ (Gat.d).
-# The Q stage's pmos row sits between the reset row and the latch and its
+# The Q stage's pmos row sits between the reset rows and the latch and its
 # nmos row below the latch, so that each well stays in one piece. Left and
 # right each run on one poly line from the Q stage's pmos row to its nmos
 # row, and the latch's input contacts feed every gate on it.
