@@ -17,12 +17,13 @@ xpr    right   left  vddp    vddp sg13_lv_pmos w=2.0u l=0.26u as=0.38p ad=0.38p 
 
 * The reset devices still load the pair while SAE rises, so it amplifies
 * before the latch takes over. Wider ones lower the offset a little more,
-* but they load SAE in all sixteen columns: 2 um and 1 um keep the offset
-* sigma at 12.5 mV and resolve 50 mV in 245 ps at slow.
-xrl    left    sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.19p ps=2.38u pd=2.38u
-xrr    right   sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.19p ps=2.38u pd=2.38u
-xrdl   left_d  sae   vddp    vddp sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdr   right_d sae   vddp    vddp sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* but they load SAE in all sixteen columns, and every read charges them:
+* 1 um and 0.5 um keep the offset sigma at 11.2 mV at slow with the
+* macro's SAE edge and save 6.8 uW at typical against 2 um and 1 um.
+xrl    left    sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xrr    right   sae   vddp    vddp sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xrdl   left_d  sae   vddp    vddp sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xrdr   right_d sae   vddp    vddp sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 
 * ---------------------------------------------------------------- NAND latch
 * The NMOS gated by left or right sits at the foot of its stack, so its

@@ -521,6 +521,14 @@ models.
    two.
 
 
+6.9 SAE wiring after the reset devices shrank
+   With the sense amplifier's reset devices at half width, the four reset
+   gates share one poly bar and contact, and the cross-coupled row lost its
+   SAE contact, so SAE's wiring in the column fell from 2.32 to 2.03 fF.
+   tests/test_array_loads.py failed on the typed figure (14.6 % off, against
+   10 %), which now follows the extraction, and the single-read, offset and
+   model benches' SAE gate loads follow the new widths.
+
 7. Self-timed read
 ==================
 

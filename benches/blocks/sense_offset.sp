@@ -41,7 +41,7 @@ xsen    sae_en sen_src vddp 0 sg13g2_buf_1
 xtimer  rbl sae_en sae sae_n vddp 0 sense_timer
 cw_sae  sae 0 {c_phase_route + 16 * c_sae_column}
 xtail   0    sae 0    0    sg13_lv_nmos w=30u l=0.13u ng=15
-xreset  vddp sae vddp vddp sg13_lv_pmos w=90u l=0.13u ng=45
+xreset  vddp sae vddp vddp sg13_lv_pmos w=45u l=0.13u ng=45
 
 * ---------------------------------------------------------------- amplifier
 xsense  bl blb sae q vddp 0 sense_amp

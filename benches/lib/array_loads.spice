@@ -14,7 +14,7 @@
 .param c_wl_edge    = 1.53f     $ extraction: wl0 and wl15, one neighbouring row
 .param c_bl_wire    = 7.21f     $ extraction: bl
 .param c_blb_wire   = 7.15f     $ extraction: blb
-.param c_sae_column = 2.32f     $ extraction: sae, tail and reset gates' strap
+.param c_sae_column = 2.03f     $ extraction: sae, tail and reset gates' strap
 .param c_pre_column = 0.43f     $ extraction: pre_n
 .param c_wden_column  = 0.41f   $ extraction: wden
 .param c_latch_column = 1.70f   $ extraction: latch

@@ -24,10 +24,10 @@ cw_blb     blb  vss {c_blb_wire}
 cw_pre     pre_n vss {c_pre_column}
 cw_sae     sae  vss {c_sae_column}
 xtail      vss  sae vss  vss  sg13_lv_nmos w=2.0u l=0.13u
-xrl        vddp sae vddp vddp sg13_lv_pmos w=2.0u l=0.13u
-xrr        vddp sae vddp vddp sg13_lv_pmos w=2.0u l=0.13u
-xrdl       vddp sae vddp vddp sg13_lv_pmos w=1.0u l=0.13u
-xrdr       vddp sae vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+xrl        vddp sae vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+xrr        vddp sae vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+xrdl       vddp sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xrdr       vddp sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
 .ends column_edge
 
 * ---------------------------------------------------------------- supplies

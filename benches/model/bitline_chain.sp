@@ -15,7 +15,7 @@ xtimer rbl sae_en sae sae_n vddp 0 sense_timer
 * ---------------------------------------------------------------- SAE line
 cw_sae sae 0 {c_phase_route + 16 * c_sae_column}
 xtail  0    sae 0    0    sg13_lv_nmos w=32u l=0.13u ng=16
-xreset vddp sae vddp vddp sg13_lv_pmos w=96u l=0.13u ng=48
+xreset vddp sae vddp vddp sg13_lv_pmos w=48u l=0.13u ng=48
 .csparam half = {vdd/2}
 
 .control
