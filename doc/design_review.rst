@@ -568,6 +568,105 @@ case of this was run. The single read with the replica path took about 8 CPU
 seconds at slow, so 50 samples at five corners come to about 33 CPU-minutes,
 the top of the plan's estimate.
 
+1.3 Early read wordline before it was adopted
+---------------------------------------------
+
+The change that opens a read's wordline as s3 rises at the launching edge
+(WLEN = ~s0 & ((s3 & ~write) | (s2 & write)) and SAE_EN = ~write & ~s0,
+which is high at idle and in steps 0 to 2 of a read) was reviewed before it
+was adopted, from the change, the specification and the plan. Its cases were
+worked at the five corners by hand and with decks of the review's own built
+on column_read's netlist of commit 629c502 (extracted column and replica
+column, routed sequencer with its wire capacitance, schematic periphery).
+One stimulus of eight cycles ran every order of back-to-back reads and
+writes and a change of row between two reads. Others cut the replica row
+from its cells, read at the first edge after READY, and cut two reads with
+RST_N in step 3 and in step 5. macro_power ran at typical on commit be57bb3,
+once as built and once with the sequencer's previous wordline and sense
+window gates in a copy of its netlist.
+
+These cases hold. At every corner precharge lets go before the read row
+opens, the replica row leads the read row by 1 to 4 ps, the unselected rows
+stay below 10 mV, neither WLEN nor any row moves at a write's launching edge,
+WLEN_N stays above 1.0 V as SAE falls at the step 3 edge, and every read
+returns its data. Q comes 1.93 ns after the launching edge at slow, -40 C,
+1.14 ns at typical, 0.80 ns at fast, 1.50 ns at sf_cold and 1.48 ns at
+fs_hot. The wordline reaches 50 % 1.11 ns after the edge at slow, and
+column_read on commit 852b833 reads 2.046 ns where about 1.8 ns was
+expected, against 4.5 ns and the 3.0 ns stretch row. The cases below were
+run at slow. A replica cut from its row left SAE low and Q unchanged, and
+the row closed at the step 3 edge. The read at the first edge after READY
+returned its data. Because SAE_EN is now high in reset, RST_N falling in
+step 3 of a read fires SAE again 1.47 ns later, while the bitlines still
+hold 400 mV of split, and Q kept the read's data in both polarities. With
+RST_N falling in step 5, SAE stayed low. The table below lists the faults
+that a case did show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - V1
+     - Typical, 100 MHz, alternating reads and writes. macro_power reads
+       345.1 uW with the change and 340.6 uW in the same netlist with the
+       wordline NOR2 on s2 and the sense window's NOR2B on s3 put back, so
+       the change spends 4.5 uW of the 9.4 uW left under 350 uW. A deck of
+       the sequencer with its periphery loads puts 3.2 uW of it in the logic
+       (142.6 to 145.8 uW). Of that, 2.6 uW goes to the wordline gate (the
+       nor3_2, write_hold and the flop with Q_N moved to s3) and 0.5 uW to
+       SAE_EN, which also pulses high for 264 to 610 ps at every step 7 edge
+       from a read into a write.
+     - costs margin (power)
+     - Not fixed by the change. In the same logic deck a nor3_1 wordline
+       gate drew 1.7 uW less, and a nor2_1 sense window beside it 2.5 uW
+       less. Either must then pass the flow's timing and column_read.
+     - macro_power at typical (power), compared with its figure before the
+       change.
+   * - V2
+     - Sections 3.1 and 3.3 of doc/datasheet.rst put a read's WLEN_N low in
+       step 1 and SAE low in step 4, and time the wordline from the step 1
+       edge (2.188 ns). With the change a read's WLEN_N falls in step 0,
+       0.674 ns after the launching edge at slow and 0.303 ns at fast. SAE
+       rises 1.54 ns after it at slow (step 1) and 0.64 ns at fast (step 0),
+       and falls after the step 3 edge (4.55 ns at slow).
+     - a false statement in the datasheet
+     - The cycle table and the read path are rewritten from column_read's
+       printed path when the change is adopted.
+     - The datasheet against column_read at slow.
+   * - V3
+     - column_read as generated before commit 4f8b0dc looked for the read's
+       wordline from the step 1 edge and for SAE from 1.5 ns. At slow,
+       -40 C the wordline crossed 50 % at 1.111 ns in the deck's own
+       waveform, and the deck printed 1.248 ns and a wordline-to-SAE time of
+       0.306 ns against 0.44 ns. At 85 C SAE rose before 1.5 ns, the idle
+       read's split was taken late (381.1 mV), and split_sag_ratio read
+       0.8965 against the 0.94 of the project row.
+     - a false miss of a row (split_sag_ratio)
+     - column_read searches from the launching edge (commit 4f8b0dc).
+     - column_read at slow on commit 852b833 (wordline 1.140 ns, SAE
+       1.582 ns, 0.442 ns between them, split_sag_ratio 0.953 at -40 C and
+       0.950 at 85 C).
+
+Three risks were seen that no case showed as a failure. At the step 3 edge
+WLEN and SAE_EN fall from the same s0 edge, and at 30 % of VDD the row
+gate's NAND2 sees WLEN low only 31 to 33 ps before sae_n rises at fast (45
+to 85 ps at the other corners). Were sae_n first, WLEN_N would pulse low and
+reopen the read row and the replica row after the read. At fast, PRE_N
+reaches VDD - 0.3 V only 41 to 45 ps before the read row reaches 0.1 V (70
+to 191 ps at the other corners). After a write, the write latch reopens at
+the step 7 edge, and at slow, -40 C SAE_EN rises only 0.14 ns before the
+read's launching edge, 0.82 ns ahead of WLEN_N. The flow's data check
+holds SAE_EN ahead of s3's Q_N only at the slow Liberty corner, which is at
+125 C, and only transistor benches hold the other two orders. The gate-level
+column_read runs at slow alone, and the function benches' RTL view switches
+every phase 350 ps after its edge. Each review deck took 3.5 to 4
+CPU-minutes on one thread.
+
 2. Plan text that differs from the design
 =========================================
 
