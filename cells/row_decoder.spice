@@ -60,8 +60,9 @@ xa3_kn2 a3_b    latch_b a3_kn   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.030p ad=0.
 xa3_kn1 a3_kn   a3_t    vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.030p ps=0.68u pd=0.20u
 
 * ---------------------------------------------------------------- predecoders
-* 2-to-4 NANDs with active-low outputs, p from A1:A0 and q from A3:A2. They
-* settle in step 0, a whole step ahead of WLEN_N, so they stay small.
+* 2-to-4 NANDs with active-low outputs, p from A1:A0 and q from A3:A2. The
+* address is set up 2.5 ns before the launching edge while the latches are
+* open, so they settle before a read's WLEN_N falls and stay small.
 xp0_pa  p0_n    a1_b    vddp    vddp sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xp0_pb  p0_n    a0_b    vddp    vddp sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 xp0_na  p0_n    a1_b    p0_m    vss  sg13_lv_nmos w=0.6u l=0.13u as=0.060p ad=0.204p ps=0.20u pd=1.88u

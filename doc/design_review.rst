@@ -263,7 +263,7 @@ wordline before it was adopted (section 1.3).
        (column_split).
 
 1.1 The drawn design and the plan of the self-timed read
--------------------------------------------------------
+--------------------------------------------------------
 
 The design that met every row of the specification (commit c43c2ec and its
 successors) was reviewed on its netlists, read waveforms at slow, layouts
