@@ -320,9 +320,8 @@ def column_read_deck():
 
     The first read comes from an idle rail. Ten back-to-back accesses follow,
     which bring the rail to the bottom of its sag, and the access is timed on
-    the two reads after them (Q rising, then falling). CLK is high for the
-    longest time that the datasheet allows, so the counter's falling-edge
-    neighbours sit where the datasheet's range leaves them latest.
+    the two reads after them (Q rising, then falling), with CLK high for the
+    longest time that the datasheet allows.
     """
     global TSTEP
     saved, TSTEP = TSTEP, 0.002
