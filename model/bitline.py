@@ -20,9 +20,11 @@ and discharges the bitline capacitance while BLB stays at VDD:
 SAE is timed by a replica bitline that k cells of the same kind discharge
 from the replica row, which rises with the read row:
 
-    C_RBL dV_RBL/dt = -k I_A(V_RBL),    t_SAE = T_chain[V_RBL(t)]
+    C_RBL dV_RBL/dt = -k I_A(V_RBL),    V_RBL(t_half) = VDD / 2
+    t_SAE = t_half + T_chain
 
-where T_chain is the sense timer's response to that waveform. The wordline
+where T_chain is the sense timer's delay from the replica bitline's
+half-way point to SAE's. The wordline
 follows the waveform of its driver, and the device constants, the rail,
 the capacitances and the timer's response come from block simulations at
 the same corner (scripts/model_bitline.py).
@@ -167,6 +169,19 @@ def bitline_differential(cell, c_bitline, times, volts, t_sense, vdd, step=STEP_
     for _, split in discharge(cell, c_bitline, times, volts, vdd, t_sense, step=step):
         pass
     return split
+
+
+def replica_half(rows, vdd):
+    """First time at which the replica bitline of (time, V_RBL) rows reaches VDD / 2."""
+    previous = None
+    for t, volts in rows:
+        if volts <= 0.5 * vdd:
+            if previous is None:
+                return t
+            t_before, v_before = previous
+            return t_before + (v_before - 0.5 * vdd) / (v_before - volts) * (t - t_before)
+        previous = (t, volts)
+    raise ModelError("the replica bitline never reaches VDD / 2")
 
 
 def replica_bitline(cell, cells, c_replica, times, volts, vdd, t_end, step=STEP_S):

@@ -184,3 +184,14 @@ def test_schematic_column_has_no_wire_capacitance():
 def test_missing_subcircuit_fails():
     with pytest.raises(bitline.ModelError):
         bitline.subcircuit((CASES / "column_extracted_small.spice").read_text(), "sense_amp")
+
+
+def test_replica_half_between_samples():
+    rows = [(0.0, 1.2), (1e-10, 0.8), (2e-10, 0.4)]
+    assert bitline.replica_half(rows, 1.2) == pytest.approx(1.5e-10)
+    assert bitline.replica_half(rows, 1.0) == pytest.approx(1.75e-10)
+
+
+def test_replica_half_never_reached_fails():
+    with pytest.raises(bitline.ModelError, match="never reaches"):
+        bitline.replica_half([(0.0, 1.2), (1e-10, 1.0)], 1.2)

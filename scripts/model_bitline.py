@@ -5,12 +5,11 @@
 """Command bench of the bitline model at one corner.
 
 Block simulations give the model its parameters: the rail and the read
-devices (benches/model/bitline_devices.sp), the wordline waveform
-(benches/model/bitline_timing.sp), the bitline and replica bitline
-capacitances as the extracted columns' wire capacitors plus an AC run of
-their devices, and the sense timer's response to the replica bitline that
-the model predicts (benches/model/bitline_chain.sp). One self-timed read of
-the extracted column (benches/column_split.sp) is the reference.
+devices (benches/model/bitline_devices.sp), the wordline waveform and the
+sense timer's delay (benches/model/bitline_timing.sp), and the bitline and
+replica bitline capacitances as the extracted columns' wire capacitors plus
+an AC run of their devices. One self-timed read of the extracted column
+(benches/column_split.sp) is the reference.
 """
 
 import re
@@ -26,7 +25,6 @@ import static_read  # noqa: E402
 
 DEVICES = ROOT / "benches" / "model" / "bitline_devices.sp"
 TIMING = ROOT / "benches" / "model" / "bitline_timing.sp"
-CHAIN = ROOT / "benches" / "model" / "bitline_chain.sp"
 REFERENCE = ROOT / "benches" / "column_split.sp"
 REPLICA_SCHEMATIC = ROOT / "cells" / "replica_column.spice"
 COLUMN = "column"
@@ -174,12 +172,6 @@ def replica_cells(text):
     return count
 
 
-def replica_source(rows):
-    """PWL source that puts the model's replica bitline on the sense timer."""
-    points = " ".join(f"{t:.5g} {v:.5g}" for t, v in rows)
-    return f"vrbl {REPLICA_NET} 0 pwl({points})\n"
-
-
 # ------------------------------------------------------------------------
 # Model parameters
 # ------------------------------------------------------------------------
@@ -244,7 +236,8 @@ def main():
         # wordline
         title, body = split_deck(TIMING)
         log = run(workdir, "timing", title, header, netlist_path, wire_loads(netlist) + body)
-        t_wordline = figures(log, ("t_wordline_s",), "timing")["t_wordline_s"]
+        timing = figures(log, ("t_wordline_s", "t_chain_s"), "timing")
+        t_wordline = timing["t_wordline_s"]
         times, volts = read_waveform(workdir / "wordline.txt")
         start = max(index for index, t in enumerate(times) if t <= t_wordline - LEAD_S)
         times, volts = times[start:], volts[start:]
@@ -253,9 +246,7 @@ def main():
         c_replica_wire, c_replica = replica_load(workdir, "replica_load", header, netlist_path, netlist)
         cells = replica_cells(REPLICA_SCHEMATIC.read_text())
         rows = bitline.replica_bitline(cell, cells, c_replica, times, volts, vdd, times[-1], step=2e-12)
-        title, body = split_deck(CHAIN)
-        log = run(workdir, "chain", title, header, netlist_path, replica_source(rows) + body)
-        t_sense = figures(log, ("t_sense_s",), "chain")["t_sense_s"]
+        t_sense = bitline.replica_half(rows, vdd) + timing["t_chain_s"]
         if not times[0] < t_sense < times[-1]:
             raise BenchError(f"the sense timer fired at {t_sense:.4g} s, outside the wordline waveform")
 
@@ -280,6 +271,7 @@ def main():
     print(f"c_replica_ff = {c_replica * 1e15:.3f}")
     print(f"c_replica_wire_ff = {c_replica_wire * 1e15:.3f}")
     print(f"replica_cells = {cells}")
+    print(f"t_chain_ns = {timing['t_chain_s'] * 1e9:.4f}")
     print(f"t_wordline_to_sense_ns = {(t_sense - t_wordline) * 1e9:.4f}")
     print(f"t_wl_to_sae_extracted_ns = {reference['t_wl_to_sae_ns']:.4f}")
     print(f"bl_diff_model_mv = {model_mv:.2f}")

@@ -116,6 +116,3 @@ def test_replica_load_deck_drives_rbl_with_the_trip_inverter_and_no_wire():
     assert "xtimer rbl 0 sae sae_n vddp 0 sense_timer" in deck
     assert "vrbl rbl 0 dc {vdd} ac 1" in deck
 
-
-def test_replica_source_lists_every_point():
-    assert bench.replica_source([(0.0, 1.2), (1e-10, 0.6)]) == "vrbl rbl 0 pwl(0 1.2 1e-10 0.6)\n"
