@@ -20,10 +20,12 @@ xen1   sae_n  trip   mid    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.24p ad=0.
 xen2   mid    sae_en vss    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.24p ps=3.08u pd=2.80u
 
 * ---------------------------------------------------------------- SAE driver
-* Sixteen amplifiers and the line across the array, about 200 fF. Sized
-* for power, since every read charges the line and the driver's own gates:
-* 32 um and 12 um cost 3.7 uW more at typical than 20 um and 8 um. SAE
-* falls only at the step 3 edge, so the NMOS stays small.
-xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.1u pd=16.1u
-xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=4u  l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=8.76u
+* Sixteen amplifiers and the line across the array, about 200 fF. SAE
+* rises in 240 ps at slow (10 to 90 %), against 590 ps from the buf_4 that
+* drove it before. A sharper edge raised the sense offset sigma at slow from
+* 11.4 mV to 12.4 mV (12 um), and every read charges the driver's own gates:
+* 32 um and 12 um cost 3.7 uW more at typical than 20 um and 8 um. SAE falls
+* only at the step 3 edge, so the NMOS stays small.
+xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=8u  l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
+xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=3u  l=0.13u ng=2 as=0.51p ad=0.57p ps=3.68u pd=6.76u
 .ends sense_timer

@@ -439,7 +439,7 @@ gives each failing case, the fix now in the design, and what covers it.
      - could lose a planted fault
      - The model takes the replica bitline's discharge by its own cell, so
        a wider access device drawn in both columns moves the extracted split
-       away from the model (31.9 % at slow, 24.7 % at fast in a patched
+       away from the model (19.1 % at fast to 24.1 % at sf_cold in a patched
        copy of the project).
      - The faults check (access_width_slip fails model_agreement).
 

@@ -66,16 +66,17 @@ def condition_header(header, temperature, supply):
 def replace_control(deck, control):
     """Title line and body of a deck whose .control block is replaced.
 
-    Cell includes are dropped, since the cells come from the netlist, and
-    the bench libraries are included by absolute path.
+    The project's includes are made absolute. The netlist comes before the
+    body, so where a deck includes a cell that the netlist also holds,
+    ngspice keeps the netlist's, and cells that no netlist lists (the
+    periphery) come from the deck.
     """
     match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", deck, re.M | re.S)
     if not match:
         raise ChoiceError("the bench deck has no .control block")
     deck = deck[:match.start()] + "\n".join([".control", *control, ".endc"]) + "\n" + deck[match.end():]
-    lines = [line for line in deck.splitlines() if not re.match(r"\s*\.include\s+cells/", line)]
-    body = "\n".join(lines[1:]).replace(".include benches/", f".include {ROOT}/benches/")
-    return lines[0], body + "\n"
+    lines = deck.splitlines()
+    return lines[0], spice_run.absolute_includes("\n".join(lines[1:])) + "\n"
 
 
 def control_body(deck):

@@ -104,7 +104,7 @@ def test_condition_header_without_temperature():
 def test_replace_control():
     title, body = choice.replace_control(DECK, ["op", 'echo "x = 1"'])
     assert title == "title line"
-    assert ".include cells/" not in body
+    assert f".include {choice.ROOT}/cells/wl_driver.spice" in body
     assert f".include {choice.ROOT}/benches/lib/trim.spice" in body
     assert '.control\nop\necho "x = 1"\n.endc' in body and "rsnm_mv" not in body
 
