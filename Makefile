@@ -124,7 +124,7 @@ devices: build
 JOBS      ?= 4
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 BLOCK_BENCHES := cell_rsnm cell_wm cell_vmin wlgen_trim wlgen_loop wlgen_startup column_rw column_split \
-                 sense_resolve decoder_wordline power_switch_droop logic_phases macro_short
+                 sense_resolve sense_offset decoder_wordline power_switch_droop logic_phases macro_short
 
 crossings: build
 	@mkdir -p build/records

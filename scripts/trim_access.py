@@ -28,7 +28,7 @@ import trim_choice  # noqa: E402
 
 CODES = trim_choice.CODES
 TEMPERATURES = (-40, 85)
-TARGET_V = 0.080
+TARGET_V = 0.095
 COMMAND = "signoff sim signoff/bomreadguard.toml trim_access --corner slow"
 
 # column_read at slow, -40 C, on the extracted column with the set code

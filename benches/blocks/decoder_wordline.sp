@@ -40,9 +40,11 @@ ra2 a2_src a2 100
 ra3 a3_src a3 100
 
 * ---------------------------------------------------------------- decoder
-xdec a0 a1 a2 a3 latch wlen_n
+* The read flag is held off, so the replica row stays closed on its load.
+xdec a0 a1 a2 a3 latch wlen_n vddp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vwl vddp 0 row_decoder
++ rwl vwl vddp 0 row_decoder
+cw_rwl rwl 0 {c_rwl_route + c_rwl_replica}
 
 * ---------------------------------------------------------------- wordline loads
 * Every row carries the wiring of sixteen drawn columns
