@@ -8,7 +8,8 @@ For every code, at -40 and 85 C and the corner's supply, the block runs of
 scripts/model_bitline.py (rail and read devices, the wordline and SAE of one
 read, the bitline's device load) give model/bitline.py its parameters. The
 model gives the split at SAE and the time after the wordline's 50% point at
-which the split reaches 80 mV. No transient of the extracted column is run.
+which the split reaches the 95 mV of the split row. No transient of the extracted
+column is run.
 The record trim_access.rst is written in $SIGNOFF_DIR, failures too.
 """
 
@@ -240,7 +241,7 @@ def main():
         for code, value in codes.items():
             print(f"split_mv_k{code}_{label} = {value['split_mv']:.2f}")
             if value["to_target_ns"] is not None:
-                print(f"to_80mv_ns_k{code}_{label} = {value['to_target_ns']:.4f}")
+                print(f"to_target_ns_k{code}_{label} = {value['to_target_ns']:.4f}")
     for failure in failures:
         print(f"trim_access: {failure}", file=sys.stderr)
     return 1 if failures else 0
