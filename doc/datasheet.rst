@@ -26,25 +26,31 @@ strongest, and largest at slow, -40 C (read static noise margin, section 4),
 so the fast corner sets the trim code. The code is chosen once on the
 typical die at 27 C and held at every corner.
 
-A sequencer places precharge, wordline, sense enable and write enable on
-eight edges of an 800 MHz clock, so one access takes 10 ns (100 MHz).
+A sequencer places precharge, wordline, the sense enable window and write
+enable on eight edges of an 800 MHz clock, so one access takes 10 ns
+(100 MHz). Within a read, SAE is timed by a replica bitline: sixteen cells
+of the drawn geometry on a replica row that rises with the read row, whose
+bitline trips an inverter and fires SAE through a driver into the sixteen
+sense amplifiers, and the read row closes as SAE rises.
 
 The diagram shows the signal flow of one access.
 
 .. code-block:: text
 
-    CLK 800 MHz --> sequencer --> LATCH PRE_N WLEN_N SAE WDEN, READY
-    CS WE RST_N -->     |                       |
-    A[3:0] ------------------------------> row_decoder (input latch, NAND-NOR,
-    IBIAS 10 uA --> wl_generator --VWL-->   VDDP inverter, driver on VWL) --WL[15:0]-->
-    TRIM[2:0]   -->  (replica, rppd ladder,                          16 x column --> Q[15:0]
-    PD          -->   Miller buffer, cmim)  D[15:0] --> (16 bitcells, precharge,
-                                                         sense_amp, write_driver)
+    CLK 800 MHz --> sequencer --> LATCH PRE_N WLEN SAE_EN WDEN, READY
+    CS WE RST_N -->     |                  |      |
+    A[3:0] ------------------------> row_decoder (input latch, NAND-NOR,
+    IBIAS 10 uA --> wl_generator -VWL->  VDDP inverter, driver on VWL) --WL[15:0]--> 16 x column --> Q[15:0]
+    TRIM[2:0]   -->  (replica, rppd      |  replica row path --RWL--> replica_column --RBL-->
+    PD          -->   ladder, Miller     |                    sense_timer --SAE--> 16 x column
+                      buffer, cmim       |      (trip, SAE_EN gate, driver; sae_n closes the rows)
+                      and MOS reservoir) D[15:0] --> (16 bitcells, precharge, sense_amp, write_driver)
     PD --> power_switch (long PMOS header): VDD --> VDDP
 
-The array, the precharge devices and the generator sit on VDD. The decoder,
-sense amplifiers, latches, write drivers, phase buffers and the sequencer
-sit on VDDP behind the power switch, which PD opens.
+The array, the replica column, the precharge devices and the generator sit
+on VDD. The decoder, sense timer, sense amplifiers, latches, write drivers,
+phase buffers and the sequencer sit on VDDP behind the power switch, which
+PD opens.
 
 2. Pins
 =======
@@ -123,23 +129,33 @@ by the rising edge that starts it.
      - read
      - write
    * - 0
+     - LATCH low (A and D held), PRE_N high, WLEN high: the read row and the
+       replica row open, SAE rises when the replica bitline trips, and the
+       rows close as SAE rises
      - LATCH low (A and D held), PRE_N high
-     - same
    * - 1
-     - WLEN_N low, then SAE high at the falling CLK edge and WLEN_N high with it
-     - WLEN_N low, WDEN high
+     -
+     - WLEN high, WDEN high
    * - 2
      -
      -
    * - 3
-     -
-     - WLEN_N high
+     - WLEN and SAE_EN low: SAE falls and Q is held by the latch
+     - WLEN low
    * - 4
-     - SAE low, Q held by the latch
+     -
      - WDEN low
    * - 5 to 7
      - PRE_N low, LATCH high
      - same
+
+A read's row opens from the launching edge because its address is set up
+2.5 ns before that edge through the open latches and the bitlines were
+precharged in steps 5 to 7. At slow the read's SAE comes 1.58 ns after the
+launching edge, in step 1. A replica that never trips leaves SAE low: the
+rows close at the step 3 edge and Q keeps its last value, a failed read
+rather than a hang. SAE_EN is the read flag of the replica row, high while
+the sequencer is idle with WE low and through steps 0 to 2 of a read.
 
 3.2 Timing rules
 ----------------
@@ -154,12 +170,11 @@ transistor latches of the decoder and the write drivers, whose setup and
 hold are those that the benches run, and the benches' rules for WE cover
 the flow's. RST_N and PD are asynchronous.
 
-SAE is clocked by the falling CLK edge in step 1, so the time from the
-wordline to SAE depends on how long CLK is high. The benches run CLK high
-for 0.65 ns, where SAE comes latest, and the single-read mismatch bench
-places SAE at least 0.05 ns closer to the wordline than the macro does,
-which covers a high time down to 0.60 ns. The table gives the rules that the
-benches run.
+SAE is timed by the replica bitline, not by a clock edge, so the CLK high
+time bears only on the sequencer's own timing. A read's row opens at the
+launching edge, so A must meet its setup there, and WE too, which sets the
+replica row's read flag. The benches run CLK high for 0.65 ns. The table
+gives the rules that the benches run.
 
 .. list-table::
    :header-rows: 1
@@ -198,18 +213,24 @@ the extracted column, read from its waveforms in the run named in section 4.
    * - point
      - from the launching edge (ns)
      - segment (ns)
-   * - wordline 50% (step 1 edge, counter, WLEN_N NAND and buffer, row NOR, driver)
-     - 2.188
-     - 0.938 after the step 1 edge
-   * - CLK falls in step 1 (CLK high 0.65 ns)
-     - 1.900
-     -
-   * - SAE 50% (NOR3 sense clock, sense flop, SAE buffer into 16 columns)
-     - 2.754
-     - 0.854 after CLK falls, 0.566 after the wordline
-   * - Q 50% (sense amplifier, latch, Q driver into 10 fF)
-     - 3.556
-     - 0.802 after SAE
+   * - wordline 50% (s3 flop, wordline NOR3, row gate, row NOR, VDDP inverter, driver)
+     - 1.140
+     - 1.140 after the launching edge
+   * - replica row 50% (the same path to the replica row)
+     - 1.132
+     - 0.008 ahead of the read row
+   * - replica bitline 50% (sixteen replica cells)
+     - 1.294
+     - 0.162 after the replica row
+   * - SAE 50% (trip inverter, SAE_EN gate, SAE driver into 16 columns)
+     - 1.582
+     - 0.288 after the replica bitline, 0.442 after the wordline
+   * - Q 50% (StrongARM, Q stage into 10 fF and the next stage)
+     - 2.046
+     - 0.464 after SAE
+
+At 85 C the same path gives the wordline at 1.106 ns, SAE at 1.516 ns and
+Q at 1.964 ns.
 
 The plot shows that read on the extracted column.
 
@@ -238,9 +259,12 @@ model row compares the behavioural bitline model with the extracted column.
 The logic rows come from the sequencer's RTL in Icarus and from its routed
 layout in OpenROAD.
 
-The two mismatch rows run 50 samples with fixed seeds at each corner. Each
-sample draws the mismatch of every device in the bench, the generator's
-included. On silicon the generator's offset is one value a die, which every
+The read margin and write margin rows under mismatch run 50 samples with
+fixed seeds at each corner, the split at SAE 30 samples at each corner and
+the sense offset 30 samples at slow. Each sample draws the mismatch of
+every device in the bench, the generator's included, and in the split's
+bench that of the replica row, the replica column, the trip inverter and
+the SAE driver as well. On silicon the generator's offset is one value a die, which every
 cell of that die shares, so the samples treat it as independent from cell
 to cell where it is not.
 
