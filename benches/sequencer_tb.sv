@@ -59,7 +59,7 @@ module sequencer_tb;
         latch_e  = !in_steps(0, 4);
         pre_n_e  = in_steps(0, 4);
         wlen_e   = cycle_write ? in_steps(1, 2) : in_steps(0, 2);
-        sae_en_e = !cycle_write && in_steps(0, 2);
+        sae_en_e = !cycle_write && in_steps(0, 3);
         wden_e   = cycle_write && in_steps(1, 3);
         if (model_reset)                    sae_en_e = 1'b1;
         else if (step == IDLE || step == 7) sae_en_e = !we;

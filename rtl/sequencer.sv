@@ -39,8 +39,9 @@ module phase_nor (
 endmodule
 
 // ---------------------------------------------------------------- hold NOR
-// Retyped to the kit's sg13g2_nor2b_1, so that s2 reaches the wordline NOR
-// through one stage and the write flag needs no inverter.
+// Retyped to the kit's sg13g2_nor2b_1, whose inverting input spares an
+// inverter on the write flag ahead of the wordline NOR and on s0 ahead of
+// the sense window.
 module hold_nor (
     input  logic A,
     input  logic B_N,
@@ -110,6 +111,7 @@ module sequencer #(
     logic       wake_clk;
     logic       step3_n;
     logic       write_wait;
+    logic       sense_close;
 
     assign reset_n = rst_n & ~pd;
 
@@ -164,7 +166,7 @@ module sequencer #(
         end
 
     // Phase decode
-    // Each phase is one gate on counter bits of which only one moves per
+    // Each phase is decoded from counter bits of which only one moves per
     // step, so no phase can glitch. The write flag changes only at idle,
     // where s3 and s2 are low and every term but SAE_EN's is already low.
     assign pre_n  = step[3] | step[2];
@@ -184,10 +186,16 @@ module sequencer #(
     wordline_nor wordline_gate (.A(step[0]), .B(write_wait), .C(step3_n), .Y(wlen));
 
     // Sense enable
-    // High at idle and through step 2 of a read. It follows WE while the
+    // High at idle and through step 3 of a read. It follows WE while the
     // counter is idle, and it is the replica row's read flag, so WE must
     // settle early enough for SAE_EN to lead the read's wordline. SAE falls
-    // with it at the step 3 edge and resets the sense amplifiers, whose
-    // latches hold Q.
-    phase_nor    sense_window  (.A(write), .B(step[0]), .Y(sae_en));
+    // with it at the step 4 edge and resets the sense amplifiers, whose
+    // latches hold Q, before precharge starts at step 5.
+    // It closes a step after WLEN, as s3 falls. Closing with WLEN as s0
+    // rises raced the periphery's row gate, where sae_n rising first would
+    // reopen the read row and the replica row. sense_close (steps 4 to 6)
+    // takes s3 from the flop's Q, because a gate on step3_n slows the read
+    // wordline's opening edge.
+    hold_nor     window_close  (.A(step[3]), .B_N(step[0]), .Y(sense_close));
+    phase_nor    sense_window  (.A(write), .B(sense_close), .Y(sae_en));
 endmodule

@@ -70,12 +70,22 @@ def test_planted_fault_fails_every_write(tmp_path):
 
 
 def test_sense_window_in_writes_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, ".A(write), .B(step[0])", ".A(1'b0), .B(step[0])")
+    rtl = changed_rtl(tmp_path, ".A(write), .B(sense_close)", ".A(1'b0), .B(sense_close)")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
 def test_sense_window_low_at_idle_fails(tmp_path):
-    rtl = changed_rtl(tmp_path, ".A(write), .B(step[0])", ".A(write), .B(~step[3])")
+    rtl = changed_rtl(tmp_path, ".A(write), .B(sense_close)", ".A(write), .B(~step[3])")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_sense_window_closing_with_the_wordline_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(write), .B(sense_close)", ".A(write), .B(step[0])")
+    assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
+
+
+def test_sense_window_open_after_step_3_fails(tmp_path):
+    rtl = changed_rtl(tmp_path, ".A(step[3]), .B_N(step[0])", ".A(step[3]), .B_N(1'b0)")
     assert bench.run(tmp_path / "run", [rtl, TESTBENCH])["failures"] > 0
 
 
