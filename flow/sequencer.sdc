@@ -49,9 +49,10 @@ set_multicycle_path -setup  1 -to [get_pins {wordline_gate/B sense_window/A}]
 
 # ---------------------------------------------------------------- drive and load
 # Each phase drives one kit gate in the periphery over a short wire, and
-# READY a macro pin. SAE_EN also drives the sense timer's two 4 um enable
-# gates, about 12 fF at the 1.5 fF a micron of gate width that the typical
-# Liberty gives the kit's nand2_2 inputs.
+# READY a macro pin. SAE_EN also drives the sense timer's two 2.4 um enable
+# gates and the read flag's inv_1, about 10 fF at the typical Liberty's
+# 1.5 fF a micron of gate width (kit nand2_2 inputs) and 2.9 fF (inv_1 A),
+# so its 20 fF leave room for the wire.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_load 0.020 [get_ports sae_en]

@@ -22,7 +22,7 @@ SYNTHESISED = (CASES / "flow_synthesised.v").read_text()
 CHECK = (CASES / "flow_check_setup.rpt").read_text()
 CLOCK = (CASES / "flow_clock_load.rpt").read_text()
 KIT_CELLS = {"sense_window": "sg13g2_nor2_2", "step3": "sg13g2_dfrbp_1", "wake_gate": "sg13g2_and2_1",
-             "wordline_gate": "sg13g2_nor3_2", "write_hold": "sg13g2_nor2b_1"}
+             "window_close": "sg13g2_nor2b_1", "wordline_gate": "sg13g2_nor3_2", "write_hold": "sg13g2_nor2b_1"}
 LISTED = {"sg13g2_and2_1", "sg13g2_dfrbp_1", "sg13g2_nor3_2", "sg13g2_nor2b_1", "sg13g2_nor2_2"}
 
 
@@ -220,7 +220,7 @@ def test_kit_cells_found():
 
 
 def test_unmarked_listed_cell_fails():
-    # the wordline NOR left to synthesis, so only four gates carry the mark
+    # the wordline NOR left to synthesis, so only five gates carry the mark
     marked = {name: cell for name, cell in KIT_CELLS.items() if name != "wordline_gate"}
     with pytest.raises(report.ReportError, match="marks no gate as sg13g2_nor3_2"):
         report.check_cells(NETLIST, marked, LISTED)

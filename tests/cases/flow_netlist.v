@@ -8,7 +8,7 @@ module sequencer (clk,
  output sae_en;
 
  sg13g2_nor2_2 sense_window (.A(write),
-    .B(s0),
+    .B(sense_close),
     .Y(sae_en));
  sg13g2_dfrbpq_1 \s2$_DFF_PN0_  (.RESET_B(net12),
     .D(s3),
@@ -22,6 +22,9 @@ module sequencer (clk,
  sg13g2_and2_1 wake_gate (.A(clk),
     .B(_03_),
     .X(wake_clk));
+ sg13g2_nor2b_1 window_close (.A(s3),
+    .B_N(s0),
+    .Y(sense_close));
  sg13g2_nor3_2 wordline_gate (.A(s0),
     .B(write_wait),
     .C(step3_n),

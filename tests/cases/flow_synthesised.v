@@ -5,13 +5,13 @@ module sequencer(clk, rst_n, wlen, sae_en);
   output sae_en;
   (* hdlname = "sense_window" *)
   (* kit_cell = 32'b00000000000000000000000000000001 *)
-  (* src = "rtl/sequencer.sv:192.18" *)
+  (* src = "rtl/sequencer.sv:200.18" *)
   sg13g2_nor2_2 sense_window (
     .A(write),
-    .B(s0),
+    .B(sense_close),
     .Y(sae_en)
   );
-  (* src = "rtl/sequencer.sv:133.5" *)
+  (* src = "rtl/sequencer.sv:135.5" *)
   sg13g2_dfrbpq_1 \s2$_DFF_PN0_  (
     .CLK(clk),
     .D(s3),
@@ -20,7 +20,7 @@ module sequencer(clk, rst_n, wlen, sae_en);
   );
   (* hdlname = "step3" *)
   (* kit_cell = 32'b00000000000000000000000000000001 *)
-  (* src = "rtl/sequencer.sv:131.15" *)
+  (* src = "rtl/sequencer.sv:133.15" *)
   sg13g2_dfrbp_1 step3 (
     .CLK(clk),
     .D(_00_),
@@ -30,15 +30,23 @@ module sequencer(clk, rst_n, wlen, sae_en);
   );
   (* hdlname = "wake_gate" *)
   (* kit_cell = 32'b00000000000000000000000000000001 *)
-  (* src = "rtl/sequencer.sv:153.15" *)
+  (* src = "rtl/sequencer.sv:155.15" *)
   sg13g2_and2_1 wake_gate (
     .A(clk),
     .B(_03_),
     .X(wake_clk)
   );
+  (* hdlname = "window_close" *)
+  (* kit_cell = 32'b00000000000000000000000000000001 *)
+  (* src = "rtl/sequencer.sv:199.18" *)
+  sg13g2_nor2b_1 window_close (
+    .A(s3),
+    .B_N(s0),
+    .Y(sense_close)
+  );
   (* hdlname = "wordline_gate" *)
   (* kit_cell = 32'b00000000000000000000000000000001 *)
-  (* src = "rtl/sequencer.sv:184.18" *)
+  (* src = "rtl/sequencer.sv:186.18" *)
   sg13g2_nor3_2 wordline_gate (
     .A(s0),
     .B(write_wait),
@@ -47,7 +55,7 @@ module sequencer(clk, rst_n, wlen, sae_en);
   );
   (* hdlname = "write_hold" *)
   (* kit_cell = 32'b00000000000000000000000000000001 *)
-  (* src = "rtl/sequencer.sv:183.18" *)
+  (* src = "rtl/sequencer.sv:185.18" *)
   sg13g2_nor2b_1 write_hold (
     .A(s2),
     .B_N(write),
