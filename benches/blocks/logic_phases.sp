@@ -113,6 +113,10 @@ foreach view rtl gl
   end
   let ns = (r_wlen_rise_$view - r_sae_en_rise_$view) * 1e9
   echo "read_sae_en_lead_{$view}_ns = $&ns"
+  * SAE_EN must close a step after WLEN, so that sae_n never rises at the
+  * row gate while WLEN is still high.
+  let ns = (r_sae_en_fall_$view - r_wlen_fall_$view) * 1e9
+  echo "read_sae_en_after_wlen_{$view}_ns = $&ns"
   let mv = w_sae_en_max_$view * 1e3
   echo "write_sae_en_max_{$view}_mv = $&mv"
   let mv = r_wden_max_$view * 1e3
