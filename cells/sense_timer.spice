@@ -25,7 +25,7 @@ xen2   mid    sae_en vss    vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.
 * drove it before. A sharper edge raised the sense offset sigma at slow from
 * 11.4 mV to 12.4 mV (12 um), and every read charges the driver's own gates:
 * 32 um and 12 um cost 3.7 uW more at typical than 20 um and 8 um. SAE falls
-* only at the step 3 edge, so the NMOS stays small.
+* only at the step 4 edge, so the NMOS stays small.
 xdp    sae    sae_n  vddp   vddp sg13_lv_pmos w=8u  l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
 xdn    sae    sae_n  vss    vss  sg13_lv_nmos w=3u  l=0.13u ng=2 as=0.51p ad=0.57p ps=3.68u pd=6.76u
 .ends sense_timer

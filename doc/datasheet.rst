@@ -140,10 +140,10 @@ by the rising edge that starts it.
      -
      -
    * - 3
-     - WLEN and SAE_EN low: SAE falls and Q is held by the latch
+     - WLEN low (the rows close here if SAE has not closed them)
      - WLEN low
    * - 4
-     -
+     - SAE_EN low: SAE falls and Q is held by the latch
      - WDEN low
    * - 5 to 7
      - PRE_N low, LATCH high
@@ -155,7 +155,9 @@ precharged in steps 5 to 7. At slow the read's SAE comes 1.58 ns after the
 launching edge, in step 1. A replica that never trips leaves SAE low: the
 rows close at the step 3 edge and Q keeps its last value, a failed read
 rather than a hang. SAE_EN is the read flag of the replica row, high while
-the sequencer is idle with WE low and through steps 0 to 2 of a read.
+the sequencer is idle with WE low and through steps 0 to 3 of a read. It
+falls a whole step after WLEN, so the row gate never sees SAE reset while
+WLEN is still high.
 
 3.2 Timing rules
 ----------------

@@ -622,9 +622,10 @@ that a case did show.
        SAE_EN, which also pulses high for 264 to 610 ps at every step 7 edge
        from a read into a write.
      - costs margin (power)
-     - Not fixed by the change. In the same logic deck a nor3_1 wordline
-       gate drew 1.7 uW less, and a nor2_1 sense window beside it 2.5 uW
-       less. Either must then pass the flow's timing and column_read.
+     - Not taken. The sense amplifier and the timer were sized for power
+       after this review, and macro_power read 340.1 uW with the change
+       (note 7.4 of doc/design_notes.rst), so the wordline gate keeps its
+       drive for the read's opening edge.
      - macro_power at typical (power), compared with its figure before the
        change.
    * - V2
@@ -635,8 +636,8 @@ that a case did show.
        rises 1.54 ns after it at slow (step 1) and 0.64 ns at fast (step 0),
        and falls after the step 3 edge (4.55 ns at slow).
      - a false statement in the datasheet
-     - The cycle table and the read path are rewritten from column_read's
-       printed path when the change is adopted.
+     - The cycle table, the timing rules and the read path are rewritten
+       from column_read's printed path (doc/datasheet.rst, section 3).
      - The datasheet against column_read at slow.
    * - V3
      - column_read as generated before commit 4f8b0dc looked for the read's
@@ -652,7 +653,9 @@ that a case did show.
        1.582 ns, 0.442 ns between them, split_sag_ratio 0.953 at -40 C and
        0.950 at 85 C).
 
-Three risks were seen that no case showed as a failure. At the step 3 edge
+Three risks were seen that no case showed as a failure (the first is now
+closed: SAE_EN falls at the step 4 edge, 1.41 ns after WLEN at ss_cold in
+the gate-level view). At the step 3 edge
 WLEN and SAE_EN fall from the same s0 edge, and at 30 % of VDD the row
 gate's NAND2 sees WLEN low only 31 to 33 ps before sae_n rises at fast (45
 to 85 ps at the other corners). Were sae_n first, WLEN_N would pulse low and
