@@ -556,3 +556,36 @@ models.
    on top as the route across the array. The route is now held to the
    heaviest row's wiring less the replica column's own (benches/lib/
    array_loads.spice), and the skew read 4 ps.
+
+7.4 Power over its limit with the self-timed read
+   The first build of the self-timed read drew 352.3 uW in macro_power at
+   typical against 350 uW. A copy of the run with each block on a supply of
+   its own read 105.9 uW in the sequencer, 87.7 uW in the columns' VDDP
+   devices, 46.3 uW in the phase buffers, 27.4 uW in the sense timer with
+   the SAE line and 76.0 uW from VDD and IBIAS. The sense amplifier's Q stage
+   went to 1.2 um and 0.6 um drivers (5.9 uW less in the same comparison on
+   schematic columns), its reset devices to 1 um and 0.5 um (6.8 uW less),
+   the SAE driver to 8 um and 3 um and the wordline drivers back to 5 um,
+   which the read's early wordline left room for. A sharper SAE had raised
+   the offset sigma at slow to 12.4 mV and halving the reset devices with
+   the first timer to 12.7 mV, against the row's 12.5 mV, so the timer was
+   shrunk until the sigma read 11.4 mV. macro_power read 340.1 uW with the
+   12 um timer.
+
+7.5 A model of the sense timer driven by an ideal waveform
+   The first model of the self-timed SAE drove a copy of the sense timer
+   with the model's replica bitline as a voltage source. The model's replica
+   bitline crossed half of VDD within 0.1 ps of the extracted one at slow,
+   but SAE came 38 ps early, because the source hid the trip inverter's
+   kickback onto RBL and the SAE line had no amplifiers behind it, and
+   model_agreement read 16.5 % at fs_hot. The model now adds the timer's
+   delay from RBL's half-way point to SAE, read from its own block run of
+   the read, where the timer drives the real SAE line: 0.3 to 3.6 % over the
+   five corners.
+
+7.6 Wordline and sense window closing on one edge
+   With the read's wordline opening at the launching edge, WLEN and SAE_EN
+   both fell at the step 3 edge, and at fast the row gate saw WLEN low only
+   31 to 33 ps before sae_n rose, which would otherwise reopen both rows
+   after the read. SAE_EN now falls at the step 4 edge, 1.41 ns after WLEN
+   at ss_cold (logic_phases, gate level).
