@@ -8,6 +8,11 @@
 .include cells/replica_cell.spice
 
 .subckt wlgen_load vwl sel vdd vss
+xrows  vwl  sel  sel  vdd  vss  wlgen_rows
+.ends wlgen_load
+
+* A write opens its row alone, because the replica row is closed in writes.
+.subckt wlgen_rows vwl row replica vdd vss
 
 * ---------------------------------------------------------------- driver inputs
 vin_off  in_off  vss  {vdd}
@@ -48,13 +53,12 @@ cw_wl13  wl13  vss  {16 * c_wl_inner}
 cw_wl15  wl15  vss  {16 * c_wl_edge}
 
 * ---------------------------------------------------------------- open rows
-* Every read opens row 14 and the replica row together while sel is low,
-* so VWL charges both. Each carries sixteen cells and the wiring of an
-* interior row.
-xdrv14   sel  wl14  vwl  vss  wl_driver
-cw_wl14  wl14 vss  {16 * c_wl_inner}
-xdrvr    sel  rwl   vwl  vss  wl_driver
-cw_rwl   rwl  vss  {16 * c_wl_inner}
+* Every read opens row 14 and the replica row together, so VWL charges
+* both. Each carries sixteen cells and the wiring of an interior row.
+xdrv14   row      wl14  vwl  vss  wl_driver
+cw_wl14  wl14     vss   {16 * c_wl_inner}
+xdrvr    replica  rwl   vwl  vss  wl_driver
+cw_rwl   rwl      vss   {16 * c_wl_inner}
 
 * Bitlines held at VDD as after precharge
 vbl    blsrc  vss  {vdd}
@@ -98,4 +102,4 @@ xrcell12 rbl  rblb  rwl   vdd  vss  replica_cell
 xrcell13 rbl  rblb  rwl   vdd  vss  replica_cell
 xrcell14 rbl  rblb  rwl   vdd  vss  replica_cell
 xrcell15 rbl  rblb  rwl   vdd  vss  replica_cell
-.ends wlgen_load
+.ends wlgen_rows
