@@ -18,8 +18,9 @@ xbclamp bias  pdx   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 
 xbdiode bias  bias  vss  vss  sg13_lv_nmos w=10u l=1u ng=10 as=3.400p ad=3.400p ps=26.8u pd=26.8u  ; 10 unit fingers of 1u/1u at 1 uA
 xrsink  vrep  bias  vss  vss  sg13_lv_nmos w=9u  l=1u ng=9  as=3.060p ad=3.060p ps=24.1u pd=24.1u  ; 9 units, holds the static budget at fast
-xtail   tail  bias  vss  vss  sg13_lv_nmos w=1u  l=1u ng=1  as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; 1 unit
+xtail1  sink  bias  vss  vss  sg13_lv_nmos w=1u  l=1u ng=1  as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; 1 unit of the tail's 2
 xosink  vwl   bias  vss  vss  sg13_lv_nmos w=7u  l=1u ng=7  as=2.380p ad=2.380p ps=18.8u pd=18.8u  ; 7 units, near 10 uA at the rail
+xtail2  sink  bias  vss  vss  sg13_lv_nmos w=1u  l=1u ng=1  as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; drawn beside the tail switch
 
 * ---------------------------------------------------------------- replica
 * The headers cut the replica and ladder from VDD in standby. Without them
@@ -109,30 +110,43 @@ xs6b_p  s11  trim2b tap vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=
 * ---------------------------------------------------------------- buffer, first stage
 * The pair is drawn A B B A in one cell: xm1 drains on the outer stripes,
 * xm2 on the middle one, and the tail stripes shared between them.
-xm1     o1   tap  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.380p ad=0.680p ps=2.76u pd=5.36u  ; short L keeps VGS up at the top of the range
-xm2     mir  vwl  tail vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.380p ad=0.380p ps=2.76u pd=2.76u
-xm3     mir  mir  vdd  vdd  sg13_lv_pmos w=2u l=0.5u        as=0.680p ad=0.680p ps=4.68u pd=4.68u  ; current density of xmout
-xm4     o1   mir  vdd  vdd  sg13_lv_pmos w=2u l=0.5u        as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xm1     o1   tap  tail vss  sg13_lv_nmos w=1u l=0.25u ng=2 as=0.190p ad=0.340p ps=1.76u pd=3.36u  ; narrow for VGS at the top of the range, L=0.25 for a gain near 11
+xm2     mir  vwl  tail vss  sg13_lv_nmos w=1u l=0.25u ng=2 as=0.190p ad=0.190p ps=1.76u pd=1.76u
+xm3     mir  mir  vdd  vdd  sg13_lv_pmos w=4u l=0.4u        as=1.360p ad=1.360p ps=8.68u pd=8.68u  ; current density of xmout
+xm4     o1   mir  vdd  vdd  sg13_lv_pmos w=4u l=0.4u        as=1.360p ad=1.360p ps=8.68u pd=8.68u
+
+* In standby o1 and mir sit at VDD and both pair gates near VSS. The tail
+* switch stacks a second off device under the pair, which cuts the leakage
+* that the two tail units and the longer pair would add.
+xtsw    tail pdb  sink vss  sg13_lv_nmos w=1u l=0.13u       as=0.340p ad=0.340p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- buffer, output stage
-xmout   vwl  o1   vdd  vdd  sg13_lv_pmos w=40u l=0.5u ng=8 as=9.100p ad=7.600p ps=53.6u pd=43.0u  ; weak inversion for a low gate drive at fast
+xmout   vwl  o1   vdd  vdd  sg13_lv_pmos w=40u l=0.4u ng=8 as=9.100p ad=7.600p ps=53.6u pd=43.0u  ; weak inversion for a low gate drive at fast, L=0.4 for less load on o1
 xoff    o1   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p ps=1.68u pd=1.68u  ; holds xmout off in standby
+xwclamp vwl  pdx  vss  vss  sg13_lv_nmos w=1u l=0.13u      as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; rail to VSS in standby
 
 * The Miller capacitor is lifted off the rail in standby and its lower plate
 * held at VDD. It then wakes with almost no charge to move, instead of the
 * full supply that the tail current would have to slew.
-xcc     o1   cc   cap_cmim w=50.2u l=24u                                                        ; 1205 um2, 64.5 degrees at fast with the MOS reservoir
-xccsw   cc   pdx  vwl  vdd  sg13_lv_pmos w=0.3u l=0.2u     as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; also the nulling resistor, narrow for 3.7 more degrees at fast
-xccpre  cc   pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p ps=1.68u pd=1.68u
-xwclamp vwl  pdx  vss  vss  sg13_lv_nmos w=1u l=0.13u      as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; rail to VSS in standby
+xccsw   rz0  pdx  vwl  vdd  sg13_lv_pmos w=0.3u l=0.2u     as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 9 to 16 kOhm more in series with xrz1 to xrz4
+xccpre  rz0  pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u    as=0.170p ad=0.170p ps=1.68u pd=1.68u
+
+* With the reservoir on VWL, the nulling resistor sets the crossover: above
+* the zero 1/(Rz Cc) the loop gain is gm1 Rz gm2 / (s C_VWL), and Cc need
+* only hold that zero below the crossover. A small Cc lets o1 follow the
+* current of a read burst within tens of ns, so the rail recovers in the burst.
+xrz1    rz0  rz1  vss  rppd w=0.5u l=48u                                                       ; 100 kOhm in four ladder units
+xrz2    rz1  rz2  vss  rppd w=0.5u l=48u
+xrz3    rz2  rz3  vss  rppd w=0.5u l=48u
+xrz4    rz3  cc   vss  rppd w=0.5u l=48u
+xcc     o1   cc   cap_cmim w=16.7u l=24u                                                        ; 400 um2
 
 * ---------------------------------------------------------------- reservoir
 * Each read charges two rows from VWL, the read row and the replica row,
 * and the fast corner sets the size, because the rail is highest there.
 * With 4608 um2 of MIM alone, wlgen_droop read 20.5 mV at typical and
 * 25.9 mV at fast. NMOS gate under the plates gives about eight times the
-* MIM's capacitance for its area, so one MIM unit makes room for the larger
-* Miller capacitor.
+* MIM's capacitance for its area, and took the place of one MIM unit.
 xres1   vwl  vss  cap_cmim w=24u l=24u                                                          ; 4032 um2, 5.4 pF at the low cap corner
 xres2   vwl  vss  cap_cmim w=24u l=24u
 xres3   vwl  vss  cap_cmim w=24u l=24u
@@ -144,7 +158,7 @@ xres7   vwl  vss  cap_cmim w=24u l=24u
 * Ten fingers of 8.7 by 2 um each, two devices under each plate of the
 * middle row. The gate leaks about 2.1 uA from the rail at fast, 85 C, and
 * nothing in standby, where VWL is clamped to VSS.
-xmres1  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u  ; 1044 um2 in all, 8.8 mV of droop at fast
+xmres1  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u  ; 1044 um2 in all, 8.3 mV of droop at fast (wlgen_droop)
 xmres2  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
 xmres3  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u
 xmres4  vss  vwl  vss  vss  sg13_lv_nmos w=87u l=2u ng=10 as=19.14p ad=16.53p ps=108.8u pd=90.8u

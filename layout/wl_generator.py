@@ -199,10 +199,11 @@ def mos(kind, x, y, w, l, stripes, gates, gate_side, sd_channel, gate_channel, a
 
 
 # ---------------------------------------------------------------- floor plan
-# From the bottom: the bias mirror over its substrate tie strip, the ladder,
-# the NMOS gate channel, the NMOS row, the source and drain channel (NMOS
-# tracks below, PMOS tracks above), the PMOS row and the PMOS gate channel.
-# The capacitor array stands to the right.
+# From the bottom: the bias mirror over its substrate tie strip, the ladder
+# with the nulling resistor at its right end, the NMOS gate channel, the NMOS
+# row, the source and drain channel (NMOS tracks below, PMOS tracks above),
+# the PMOS row and the PMOS gate channel. The capacitor array stands to the
+# right.
 STRIP_Y = 0.0
 MIRROR_Y = 3.9
 LADDER_X, LADDER_Y = 0.6, 7.2
@@ -220,10 +221,10 @@ def rows(first, order):
     return table
 
 
-NGATE_ORDER = ["trim2b", "trim2", "trim1b", "trim1", "trim0b", "trim0 vwl", "pdx", "pdb vss", "pd tap vdd"]
+NGATE_ORDER = ["trim2b bias", "trim2", "trim1b", "trim1", "trim0b", "trim0 vwl", "pdx vss", "pdb", "pd tap vdd"]
 NSD_ORDER = ["vss", "pdb trim0b trim2b l4 l6 l8 l10 tap ibias o1 vrep",
-             "pdx trim1b l5 l7 l9 l11 bias", "s00 tail", "s01 vwl", "s02 mir rtop"]
-PSD_ORDER = ["pdb trim0b trim2b ibias mir cc", "pdx trim1b s10 rtop", "ltop o1", "s11 bias", "s03 vwl", "vdd"]
+             "pdx trim1b l5 l7 l9 l11 bias", "s00 tail", "s01 vwl", "s02 mir rtop sink"]
+PSD_ORDER = ["pdb trim0b trim2b ibias mir rz0", "pdx trim1b s10 rtop", "ltop o1", "s11 bias", "s03 vwl", "vdd"]
 PGATE_ORDER = ["pd mir o1", "pdb", "pdx", "trim0", "trim0b", "trim1", "trim1b", "trim2", "trim2b"]
 
 NGATE_Y = LADDER_Y + LADDER_LENGTH + 1.2
@@ -233,7 +234,7 @@ PSD_Y = NSD_Y + len(NSD_ORDER) * PITCH
 P_Y = PSD_Y + (len(PSD_ORDER) - 1) * PITCH + 0.5 + 5.0
 PGATE_Y = P_Y + 0.9
 
-mirror = Channel("mirror", rows(1.4, ["bias", "vrep", "tail", "vwl"]), rails={"vss": STRIP_Y + 0.69})
+mirror = Channel("mirror", rows(1.4, ["bias", "vrep", "sink", "vwl"]), rails={"vss": STRIP_Y + 0.69})
 ngate = Channel("ngate", rows(NGATE_Y, NGATE_ORDER))
 nsd = Channel("nsd", rows(NSD_Y, NSD_ORDER))
 psd = Channel("psd", rows(PSD_Y, PSD_ORDER))
@@ -296,9 +297,9 @@ nmos(30.6, 0.3, 0.13, ["vss", "bias"], ["pdx"])                            # xbc
 nmos(32.0, 1.0, 0.13, ["vss", "vwl"], ["pdx"])                             # xwclamp
 
 # Input pair A B B A (xm1, xm2) in one four-finger cell, dummies at both ends
-nmos(33.6, 1.0, 0.13, ["vss", "vss"], ["vss"])
-nmos(35.0, 4.0, 0.13, ["o1", "tail", "mir", "tail", "o1"], ["tap", "vwl", "vwl", "tap"])
-nmos(37.9, 1.0, 0.13, ["vss", "vss"], ["vss"])
+nmos(33.2, 0.5, 0.25, ["vss", "vss"], ["vss"])
+nmos(34.5, 2.0, 0.25, ["o1", "tail", "mir", "tail", "o1"], ["tap", "vwl", "vwl", "tap"])
+nmos(37.8, 0.5, 0.25, ["vss", "vss"], ["vss"])
 
 # Replica turned by 90 degrees to follow the access devices' orientation
 replica = layout.create_cell("nmos", "SG13_dev", {"w": "0.3u", "l": "0.13u", "ng": "1"})   # xrep
@@ -317,6 +318,8 @@ square("cont", 40.3, gate_y, 0.16)
 square("metal1", 40.3, gate_y, 0.26)
 ngate.add(Pin("vdd", 40.3, gate_y, 0.26))
 ptap(41.2, N_Y, nsd)
+nmos(42.6, 1.0, 0.13, ["tail", "sink"], ["pdb"])                             # xtsw
+nmos(44.2, 1.0, 1.0, ["sink", "vss"], ["bias"])                             # xtail2
 
 # ---------------------------------------------------------------- PMOS row
 ntap(-1.6, P_Y, psd)
@@ -329,23 +332,23 @@ ntap(28.0, P_Y, psd)
 pmos(29.8, 1.0, 0.2, ["ibias", "bias"], ["pdx"])                           # xbsw_p
 pmos(31.2, 2.0, 0.5, ["vdd", "rtop"], ["pdx"])                             # xhrep
 pmos(32.9, 4.0, 0.5, ["vdd", "ltop"], ["pdx"])                             # xhlad
-pmos(34.6, 2.0, 0.5, ["vdd", "mir"], ["mir"])                              # xm3
-pmos(36.4, 2.0, 0.5, ["vdd", "o1"], ["mir"])                               # xm4
+pmos(34.6, 4.0, 0.4, ["vdd", "mir"], ["mir"])                              # xm3
+pmos(36.4, 4.0, 0.4, ["vdd", "o1"], ["mir"])                               # xm4
 pmos(38.2, 0.5, 0.13, ["vdd", "o1"], ["pdb"])                              # xoff
-pmos(39.6, 0.5, 0.13, ["vdd", "cc"], ["pdb"])                              # xccpre
-pmos(41.0, 0.3, 0.2, ["cc", "vwl"], ["pdx"])                               # xccsw
-pmos(42.6, 40.0, 0.5, ["vdd", "vwl"] * 4 + ["vdd"], ["o1"] * 8)            # xmout
+pmos(39.6, 0.5, 0.13, ["vdd", "rz0"], ["pdb"])                             # xccpre
+pmos(41.0, 0.3, 0.2, ["rz0", "vwl"], ["pdx"])                              # xccsw
+pmos(42.6, 40.0, 0.4, ["vdd", "vwl"] * 4 + ["vdd"], ["o1"] * 8)            # xmout
 ntap(50.8, P_Y, psd)
 rect("nwell", -2.2, P_Y - 5.45, 52.2, P_Y + 0.55)
 
 # Neighbouring PMOS cells closer than the pSD spacing share one implant.
-for x0, x1 in ((0.4, 7.88), (9.0, 27.12), (29.8, 49.94)):
+for x0, x1 in ((0.4, 7.88), (9.0, 27.12), (29.8, 49.14)):
     rect("psd", x0 - 0.18, P_Y - 5.3, x1 + 0.18, P_Y + 0.3)
 
 # ---------------------------------------------------------------- bias mirror
-# Unit fingers of 1/1 um: B xbdiode, R xrsink, T xtail, O xosink, D dummy.
+# Unit fingers of 1/1 um: B xbdiode, R xrsink, T xtail1, O xosink, D dummy.
 MIRROR_UNITS = "DBROBROBROBRRBTBORBORBORBORBD"
-MIRROR_DRAIN = {"B": "bias", "R": "vrep", "T": "tail", "O": "vwl", "D": "vss"}
+MIRROR_DRAIN = {"B": "bias", "R": "vrep", "T": "sink", "O": "vwl", "D": "vss"}
 
 pcell("ptap1", -0.3, STRIP_Y, w="58.8u", l="0.78u")
 heads = []
@@ -402,6 +405,27 @@ for node, net in LADDER_NET.items():
     x, y = joints[node]
     stack(x, y, 1, 3)
 
+# ---------------------------------------------------------------- nulling resistor
+# Four more units continue the ladder's row (xrz1 to xrz4) in a serpentine
+# whose two ends stand at the top. Each end reaches its via stack by a bar
+# to the gap on its right, as the ladder's taps do.
+NULLING = range(31, 35)
+for unit in NULLING:
+    pcell("rppd", ladder_x(unit), LADDER_Y, w="0.5u", l=f"{LADDER_LENGTH}u", b="0")
+for unit in NULLING[:-1]:
+    upper = unit % 2 == 0
+    x0, y0, _, y1 = ladder_end(unit, upper)
+    _, _, x1, _ = ladder_end(unit + 1, upper)
+    rect("metal1", x0, y0, x1, y1)
+
+nulling_ends = {}
+for net, unit in (("rz0", NULLING[0]), ("cc", NULLING[-1])):
+    x0, y0, _, y1 = ladder_end(unit, True)
+    x, y = ladder_x(unit) + LADDER_PITCH / 2 + 0.25, (y0 + y1) / 2
+    rect("metal1", x0, y0, x + PAD / 2, y1)
+    stack(x, y, 1, 3)
+    nulling_ends[net] = (x, y)
+
 # ---------------------------------------------------------------- links
 # Metal3 risers join the tracks of one net in several channels.
 for net, x in (("pd", 0.9), ("trim0", 3.5), ("trim1", 4.7), ("trim2", 5.9)):
@@ -414,16 +438,17 @@ link("mir", 36.17, [nsd, psd, pgate])
 link("o1", 38.0, [nsd, psd, pgate])
 link("rtop", 39.0, [nsd, psd])
 link("vdd", 40.6, [ngate, psd])
+link("rz0", nulling_ends["rz0"][0], [psd], ends=[nulling_ends["rz0"][1]])
 
 link("ltop", joints[0][0], [psd], ends=[joints[0][1]])
 for node in range(4, 12):
     link(f"l{node}", joints[node][0], [nsd], ends=[joints[node][1]])
 link("vrep", joints[29][0], [mirror, nsd], ends=[joints[29][1]])
 
-# Bias, tail, rail and ground drop to the mirror right of the ladder.
-link("bias", 52.0, [mirror, nsd, psd], ends=[BAR_Y])
+# Bias, tail sink, rail and ground drop to the mirror over the nulling resistor.
+link("bias", 52.0, [mirror, ngate, nsd, psd], ends=[BAR_Y])
 stack(52.0, BAR_Y, 1, 3)
-link("tail", 52.6, [mirror, nsd])
+link("sink", 52.6, [mirror, nsd])
 VWL_FEED_Y = 38.0
 link("vwl", 53.2, [mirror, ngate, nsd, psd], ends=[VWL_FEED_Y])
 link("vss", 53.8, [ngate, nsd], ends=[STRIP_Y + 0.39])
@@ -431,8 +456,8 @@ stack(53.8, STRIP_Y + 0.39, 1, 3)
 
 # ---------------------------------------------------------------- capacitors
 # Seven equal 24 um reservoir units (xres1 to xres7) on a 26.2 um grid, and
-# the 50.2 by 24 um Miller capacitor (xcc) across the first two slots of the
-# top row. Top plates on TopMetal1, bottom plates on Metal5.
+# the 16.7 by 24 um Miller capacitor (xcc) in the first slot of the top row.
+# Top plates on TopMetal1, bottom plates on Metal5.
 def slot(column, row):
     return CAP_X + column * CAP_PITCH, row * CAP_PITCH
 
@@ -442,7 +467,7 @@ for column, row in RESERVOIR:
     x, y = slot(column, row)
     pcell("cmim", x + 0.6, y + 0.6, w="24u", l="24u")
 miller_x, miller_y = slot(0, 2)
-pcell("cmim", miller_x + 0.6, miller_y + 0.6, w="50.2u", l="24u")
+pcell("cmim", miller_x + 0.6, miller_y + 0.6, w="16.7u", l="24u")
 
 for (column, row), (other_column, other_row) in (((0, 0), (0, 1)), ((0, 0), (1, 0)), ((0, 1), (1, 1)),
                                                   ((1, 0), (1, 1)), ((1, 0), (2, 0)), ((1, 1), (2, 1)),
@@ -522,8 +547,8 @@ link("o1", o1_x, [pgate], ends=[o1_y])
 top_plate_feed(o1_x, o1_y, 3)
 rect("topmetal1", o1_x, o1_y - 1.0, miller_x + 3.0, o1_y + 1.0)
 
-cc_x, cc_y = CAP_X - 4.0, miller_y + 6.0
-link("cc", cc_x, [psd], ends=[cc_y])
+cc_x, cc_y = nulling_ends["cc"][0], miller_y + 6.0
+rect("metal3", cc_x - TRACK / 2, nulling_ends["cc"][1] - PAD / 2, cc_x + TRACK / 2, cc_y + PAD / 2)
 stack(cc_x, cc_y, 3, 5)
 rect("metal5", cc_x - 0.3, cc_y - 0.3, miller_x + 2.0, cc_y + 0.3)
 
