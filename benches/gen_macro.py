@@ -216,13 +216,28 @@ echo "bits_correct = $&bits"
     return text
 
 
+def word_bits(value):
+    return [value >> bit & 1 for bit in range(BITS)]
+
+
 def power_deck():
-    """Alternating writes and reads, average power over six macro cycles."""
-    cycles = []
-    for word, invert in ((5, 0), (10, 1), (0, 0)):
-        data = [checkerboard(word, bit) ^ invert for bit in range(BITS)]
-        cycles += [(1, word, data), (0, word, data)]
-    window = f"[{grid(launch_time(0))},{grid(launch_time(len(cycles))) - 1}]"
+    """Alternating writes and reads, average power over six macro cycles.
+
+    The data is the one that changes most. Four cycles before the window set
+    words 5, 10 and 0 to the complement of what the window writes into them
+    and leave Q at 0xAAAA. In the window every write flips all sixteen cells
+    of its word and every read turns all sixteen Q bits, and the address
+    changes in every cycle.
+    """
+    even, odd = 0xAAAA, 0x5555
+    setup = [(1, 5, word_bits(even)), (1, 10, word_bits(odd)), (1, 0, word_bits(even)),
+             (0, 0, word_bits(even))]
+    measured = []
+    for word, value in ((5, odd), (10, even), (0, odd)):
+        measured += [(1, word, word_bits(value)), (0, word, word_bits(value))]
+    cycles = setup + measured
+    start, stop = len(setup), len(cycles)
+    window = f"[{grid(launch_time(start))},{grid(launch_time(stop)) - 1}]"
     control = (f"let supply_power = -v(vdd) * i(vsupply)\n"
                f"let bias_power = v(ibias) * i(vbias)\n"
                f"let power = (mean(supply_power{window}) + mean(bias_power{window})) * 1e6\n"

@@ -589,3 +589,46 @@ models.
    31 to 33 ps before sae_n rose, which would otherwise reopen both rows
    after the read. SAE_EN now falls at the step 4 edge, 1.41 ns after WLEN
    at ss_cold (logic_phases, gate level).
+
+7.7 Power over its limit with data that changes
+   macro_power had read 345.7 uW at typical, but its second read returned
+   the same word as the first and its writes fell on cells whose state
+   came from the operating point. Its measured cycles now write words 5, 10
+   and 0 with the complement of what they hold and read each back, so every
+   written cell and every Q bit changes, and the deck read 378.0 uW against
+   350 uW with all 64 bits correct (commit 875c91f with the new data). A
+   copy of that run with each block on a supply of its own read 108.2 uW in
+   the sequencer, 84.7 uW in the sense amplifiers, 39.6 uW in the generator
+   (9.3 uW of it charging the wordlines), 34.2 uW in the precharge devices,
+   37.3 uW in the LATCH, PRE_N and WDEN buffers, 16.2 uW in the sense timer
+   with the SAE line, 15.3 uW in the write drivers, 8.6 uW in the decoder
+   and 7.9 uW in the row gate. In a block run of one sense amplifier
+   (schematic, typical) a read took 109.8 fJ when Q turned and 65.5 fJ when
+   it did not, 44.8 fJ of either in the reset devices. In a run of the
+   routed sequencer alone, driving its periphery gates through back-to-back
+   writes and reads, the four counter flip-flops took 20.0 to 23.5 uW each
+   of the 146.2 uW that the run drew with those gates.
+
+   The counter was the target, because each of its flip-flops takes all 64
+   edges of a macro cycle while its state moves at two of them. Three
+   attempts failed, and the row stands in signoff/pending at 378.0 uW.
+
+   First, s2, s1 and s0 took CLK through an OR2 with the XNOR of the bit
+   and its predecessor, so that each saw two edges of the eight. macro_power
+   read 373.7 uW. The XNOR takes the bit's own output, which comes an OR
+   delay and a clock-to-output after the edge, so at the slow Liberty
+   corner it settled 0.16 ns after CLK fell, where a gating term must settle
+   within CLK's high time.
+
+   Second, a three-bit Gray counter (000 001 011 010 110 111 101 100) kept
+   g0 on CLK and gave g1 and g2 CLK through an OR2 with g0 or its
+   complement, which settles one clock-to-output after the edge. It passed
+   the sequencer's testbench, and the sequencer alone read 150.7 uW against
+   146.2 uW. The gated flip-flops still took 15.1 and 17.5 uW and their ORs
+   6.9 and 9.4 uW, because an OR now charges the flip-flop's clock pin and
+   its own two stages at every edge that it passes, where the clock's
+   driver had charged the pin before, and g0 moves at four edges.
+
+   Third, the same Gray counter with all three flip-flops on CLK read
+   159.6 uW: one flip-flop less saved 6.9 uW, and the next-state and phase
+   logic that the flow built for it cost more.

@@ -442,6 +442,13 @@ gives each failing case, the fix now in the design, and what covers it.
        away from the model (19.1 % at fast to 24.1 % at sf_cold in a patched
        copy of the project).
      - The faults check (access_width_slip fails model_agreement).
+   * - R37
+     - macro_power's data never turned Q or flipped a written cell; with
+       both it reads 378.0 uW, not 345.7 uW.
+     - loses a row (power)
+     - The deck turns every cell and Q bit; three attempts failed (note
+       7.7), so the row is pending.
+     - power
 
 1.2 Self-timed read before it was built
 ---------------------------------------
