@@ -31,6 +31,8 @@ VIEWS = {
     "wlgen_loop": "extracted generator",
     "wlgen_startup": "extracted generator",
     "power_switch_droop": "schematic",
+    "sense_offset": "schematic",
+    "trim_model": "margin model",
     "model_bitline": "model against the extracted column",
     "sequencer_sim": "RTL in Icarus",
     "sequencer_flow": "routed sequencer in OpenROAD",
@@ -151,8 +153,10 @@ def document(rows, values, figures, run):
              "The table gives every row of the specification and of the project at each corner",
              "where it is judged. A mismatch row gives the mean minus three sigma of its samples.", "",
              *characteristics(rows, values), "",
-             "The table gives the bitline model's differential at SAE against one read of the",
-             "extracted column (model_bitline) at each corner.", "",
+             "The table gives the bitline model's differential at SAE against the extracted",
+             "column's read of row 14 at each corner (model_bitline). Row 14 is the interior row",
+             "with the most wordline wiring, so its split at SAE is the smallest; rows 0 and 15",
+             "carry about half that wiring and reach SAE with a larger split.", "",
              *model_table(figures), ""]
     return "\n".join(lines)
 
