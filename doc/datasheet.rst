@@ -103,13 +103,13 @@ pins.
      - in
      - 10 uA bias current sunk by the generator
 
-CLK drives four flip-flop clock pins, a NOR3 and an AND2 of the kit with no
-buffer between. In the routed layout their Liberty pin capacitance at
-typical is 15.1 to 18.6 fF and the extracted wire adds 11.3 fF, so the pin
-carries about 30 fF (clk_pin_cap_ff = 29.93 in the sequencer_flow run on the
-layout that ``make build`` routed at commit efdda7a). Its charge comes from
-the clock's driver and is not part of the power figure (about 35 uW at
-800 MHz and 1.2 V).
+CLK drives four flip-flop clock pins and an AND2 of the kit with no buffer
+between. In the routed layout their Liberty pin capacitance at typical is
+12.4 to 15.4 fF and the extracted wire adds 10.1 fF, so the pin carries
+about 25 fF (clk_pin_cap_ff = 25.44 in the sequencer_flow run of the
+clean-clone CI run of commit b60346a). Its charge comes from the clock's
+driver and is not part of the power figure (about 29 uW at 800 MHz and
+1.2 V).
 
 3. Operation and timing
 =======================
@@ -151,7 +151,7 @@ by the rising edge that starts it.
 
 A read's row opens from the launching edge because its address is set up
 2.5 ns before that edge through the open latches and the bitlines were
-precharged in steps 5 to 7. At slow the read's SAE comes 1.58 ns after the
+precharged in steps 5 to 7. At slow the read's SAE comes 1.57 ns after the
 launching edge, in step 1. A replica that never trips leaves SAE low: the
 rows close at the step 3 edge and Q keeps its last value, a failed read
 rather than a hang. SAE_EN is the read flag of the replica row, high while
@@ -207,7 +207,8 @@ gives the rules that the benches run.
 Read access time runs from the 50% point of the launching CLK edge to the
 50% point of Q, on the critical column at the far end of the wordline and
 of the SAE line. The table gives the path of column_read at slow, -40 C, on
-the extracted column, read from its waveforms in the run named in section 4.
+the extracted columns, as it printed it in the clean-clone CI run of commit
+b60346a on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -216,23 +217,23 @@ the extracted column, read from its waveforms in the run named in section 4.
      - from the launching edge (ns)
      - segment (ns)
    * - wordline 50% (s3 flop, wordline NOR3, row gate, row NOR, VDDP inverter, driver)
-     - 1.140
-     - 1.140 after the launching edge
+     - 1.124
+     - 1.124 after the launching edge
    * - replica row 50% (the same path to the replica row)
-     - 1.132
-     - 0.008 ahead of the read row
+     - 1.118
+     - 0.006 ahead of the read row
    * - replica bitline 50% (sixteen replica cells)
-     - 1.294
-     - 0.162 after the replica row
+     - 1.268
+     - 0.150 after the replica row
    * - SAE 50% (trip inverter, SAE_EN gate, SAE driver into 16 columns)
-     - 1.582
-     - 0.288 after the replica bitline, 0.442 after the wordline
+     - 1.568
+     - 0.300 after the replica bitline, 0.444 after the wordline
    * - Q 50% (StrongARM, Q stage into 10 fF and the next stage)
-     - 2.046
-     - 0.464 after SAE
+     - 2.066
+     - 0.498 after SAE
 
-At 85 C the same path gives the wordline at 1.106 ns, SAE at 1.516 ns and
-Q at 1.964 ns.
+At 85 C the same path gives the wordline at 1.092 ns, SAE at 1.510 ns and
+Q at 1.986 ns.
 
 The plot shows that read on the extracted column.
 
@@ -242,20 +243,27 @@ The plot shows that read on the extracted column.
 =============================
 
 The tables below are written by scripts/datasheet_tables.py (``make
-datasheet``) from the values of the clean-clone CI run of commit c43c2ec on
-2026-12-25, which the first line of doc/datasheet_characteristics.rst names.
-That run ended in SIGNOFF PASS for all three configurations. The access
-path, the layout figures and the plots below come from the same run.
+datasheet``) from the values of the clean-clone CI run of commit b60346a on
+2026-12-26, which the first line of doc/datasheet_characteristics.rst names.
+That run ended in SIGNOFF PASS for the column and the generator and in
+SIGNOFF OPEN for the macro, whose power row fails. The access path, the
+layout figures and the plots come from the same run.
 Rows of the logic have no process corner, and their value stands in the
 typical column: the bench runs the RTL, and the flow times the routed
 sequencer at the kit's slow and fast Liberty corners.
 
 .. include:: datasheet_characteristics.rst
 
+The power row counts the VDD pin and IBIAS at its pin voltage, leaves the
+charge of CLK and of the input pins to their drivers, and runs data with
+which every written cell and every Q bit changes. It fails: the macro draws
+378.0 uW at typical against the specification's 350 uW, and the row stands
+in signoff/pending.
+
 Every figure above comes from ngspice on the kit's PSP models, with the
-critical column and the generator from their capacitance-only extraction
-and every other block from its hand-written schematic with junction areas
-and estimated wire loads. signoff's own lines call every simulated figure
+critical column, the replica column and the generator from their
+capacitance-only extraction and every other block from its hand-written
+schematic with junction areas and estimated wire loads. signoff's own lines call every simulated figure
 "on the schematic"; the view column says what each bench simulated. The
 model row compares the behavioural bitline model with the extracted column.
 The logic rows come from the sequencer's RTL in Icarus and from its routed
@@ -307,12 +315,13 @@ doc/trim_record.rst gives the model's margins of all eight codes with its
 run (model, extracted generator). benches/lib/trim.spice holds the code that
 every bench reads.
 
-doc/trim_access.rst runs the bitline model over the eight codes at slow. At
--40 C the split at the single-read bench's SAE falls from 319.7 mV at code 0
-to 78.2 mV at code 7, and 212.3 mV at code 3. The macro's access time is set
-by the clock edge that fires SAE, so it does not change with the code while
-the split covers the sense amplifier's need (the project row
-sense_split_mismatch asks 80 mV under mismatch).
+SAE follows the replica bitline, whose cells draw the read current of the
+rail that the code sets, so a code that lowers the read current delays SAE
+with it. The project row sense_split_mismatch asks 95 mV of split at SAE
+under mismatch at the five corners. doc/trim_access.rst, which runs the
+bitline model over the eight codes at slow, was made on 2026-12-25 on the
+earlier read whose SAE came from a clock edge, and its access times are
+those of that read.
 
 6. Standby and wake-up
 ======================
@@ -322,7 +331,7 @@ IBIAS, VWL is clamped to VSS, and the phase lines decay low, so the
 precharge devices hold the bitlines at VDD and every wordline driver has
 both rails at ground. The cells keep their data on VDD. Q is not valid in
 standby. The standby row counts the current of VDD and IBIAS together over
-256 bits at fast, 1.32 V, 85 C: 1.715 nA a bit against the specification's
+256 bits at fast, 1.32 V, 85 C: 1.792 nA a bit against the specification's
 2 nA.
 
 After PD falls, RST_N must stay low for at least 20 ns. The wake-up count
@@ -330,16 +339,17 @@ then runs for 512 clock periods, and READY rises only after the rail has
 settled within 5 mV of its idle level (project row
 wakeup_ready_after_rail). Requests while READY is low are ignored. CI runs
 the whole-macro wake-up at typical. doc/wakeup_corners.rst records it at
-the other four corners, made by ``make wakeup-corners``.
+the other four corners, made by ``make wakeup-corners`` on 2026-12-25,
+before the self-timed read, the routed sequencer and the present generator.
 
 7. Layout
 =========
 
 The critical column (sixteen cells, precharge, sense amplifier, write
-driver) and the generator are drawn by layout/column.py and
-layout/wl_generator.py from the kit's PCells. Both are free of DRC errors
-in the kit's deck, match their schematics in LVS, and are extracted with
-capacitance only. The table gives their size.
+driver), the replica column and the generator are drawn by layout/column.py
+and layout/wl_generator.py from the kit's PCells. Each is free of DRC errors
+in the kit's deck, matches its schematic in LVS, and is extracted with
+capacitance only. The table gives their size in the run named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -351,19 +361,25 @@ capacitance only. The table gives their size.
      - ports
      - extracted wiring
    * - column
-     - 7.07 x 52.96
-     - 374
-     - 138
+     - 7.065 x 55.165
+     - 390
+     - 148
      - 25
-     - 107.5 fF
+     - 115.9 fF
+   * - replica_column
+     - 6.765 x 31.235
+     - 211
+     - 101
+     - 5
+     - 64.0 fF
    * - wl_generator
      - 139.8 x 82.6
      - 11,544
-     - 97
+     - 108
      - 8
-     - 546.5 fF
+     - 752.5 fF
 
-scripts/ihp_rules.py checks two of the kit's rules on both layouts in CI:
+scripts/ihp_rules.py checks two of the kit's rules on the layouts in CI:
 LU.b (every part of an N+ area outside NWell within 20 um of a substrate
 tie) and the wide-metal spacing on Metal1 to Metal5 and TopMetal2.
 
@@ -383,8 +399,7 @@ The following are not characterised and are not covered by any row.
 * Noise. ngspice has no periodic noise analysis and its devices are silent
   in transient. The sense offset is a mismatch figure only.
 * Wake-up at slow, fast, sf_cold and fs_hot runs outside CI only
-  (doc/wakeup_corners.rst).
-* Read access at the stretch limit of 3.0 ns is not met (section 4).
+  (doc/wakeup_corners.rst, made on an earlier design).
 * Q is loaded with 10 fF in every bench.
 * The bitline model is compared with the extracted column on one figure,
   the differential at SAE, and the margin model with the transistor benches

@@ -449,6 +449,13 @@ gives each failing case, the fix now in the design, and what covers it.
      - The deck turns every cell and Q bit; three attempts failed (note
        7.7), so the row is pending.
      - power
+   * - R38
+     - README, datasheet and characteristics quoted the CI run of c43c2ec,
+       72 commits before the shipped circuit.
+     - misleads a user
+     - Figures are taken again from the closing clean-clone CI run, which
+       each document names.
+     - the documents' run lines
 
 1.2 Self-timed read before it was built
 ---------------------------------------

@@ -30,6 +30,18 @@ def test_mismatch_row_shows_the_side_that_it_judges():
     assert tables.judged({"min": 1}, [52.14, 171.9]) == 52.14
 
 
+def test_sigma_row_is_read_and_named(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         'sense_offset_sigma,"slow, sigma of 30 samples",11.44,mV,schematic\n')
+    values = tables.load_values(tmp_path / "values.csv")
+    assert values[("sense_offset_sigma", "slow", None)] == [11.44]
+    row = {"name": "sense_offset_sigma", "figure": "sense_offset.offset_mv", "max": 12.5, "unit": "mV",
+           "samples": 30, "statistic": "sigma"}
+    lines = tables.characteristics([row], values)
+    assert "     - at most 12.5, sigma of 30 samples" in lines
+    assert "     - 11.44" in lines
+
+
 def test_temperatures_are_named():
     values = tables.load_values(CASES / "values_small.csv")
     assert tables.cell_text(ACCESS, values, "slow") == "3.556 (-40 C), 3.55 (85 C)"
