@@ -609,8 +609,8 @@ models.
    writes and reads, the four counter flip-flops took 20.0 to 23.5 uW each
    of the 146.2 uW that the run drew with those gates.
 
-   The counter was the target, because each of its flip-flops takes all 64
-   edges of a macro cycle while its state moves at two of them. Three
+   The counter was the target, because each of its flip-flops takes all
+   eight edges of a macro cycle while its state moves at two of them. Three
    attempts failed, and the row stands in signoff/pending at 378.0 uW.
 
    First, s2, s1 and s0 took CLK through an OR2 with the XNOR of the bit
